@@ -1,0 +1,210 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 2083213696
+<< checkpaint >>
+rect -1298 -1308 1574 2396
+<< nwell >>
+rect -38 261 314 827
+<< pwell >>
+rect 21 885 207 1067
+rect 3 21 273 157
+rect 29 -17 63 21
+<< scnmos >>
+rect 99 911 129 1041
+rect 81 47 111 131
+rect 165 47 195 131
+<< scpmoshvt >>
+rect 99 591 129 791
+rect 81 413 111 497
+rect 165 413 195 497
+<< ndiff >>
+rect 47 989 99 1041
+rect 47 955 55 989
+rect 89 955 99 989
+rect 47 911 99 955
+rect 129 1027 181 1041
+rect 129 993 139 1027
+rect 173 993 181 1027
+rect 129 959 181 993
+rect 129 925 139 959
+rect 173 925 181 959
+rect 129 911 181 925
+rect 29 106 81 131
+rect 29 72 37 106
+rect 71 72 81 106
+rect 29 47 81 72
+rect 111 110 165 131
+rect 111 76 121 110
+rect 155 76 165 110
+rect 111 47 165 76
+rect 195 106 247 131
+rect 195 72 205 106
+rect 239 72 247 106
+rect 195 47 247 72
+<< pdiff >>
+rect 47 746 99 791
+rect 47 712 55 746
+rect 89 712 99 746
+rect 47 678 99 712
+rect 47 644 55 678
+rect 89 644 99 678
+rect 47 591 99 644
+rect 129 776 181 791
+rect 129 742 139 776
+rect 173 742 181 776
+rect 129 708 181 742
+rect 129 674 139 708
+rect 173 674 181 708
+rect 129 640 181 674
+rect 129 606 139 640
+rect 173 606 181 640
+rect 129 591 181 606
+rect 29 472 81 497
+rect 29 438 37 472
+rect 71 438 81 472
+rect 29 413 81 438
+rect 111 413 165 497
+rect 195 468 247 497
+rect 195 434 205 468
+rect 239 434 247 468
+rect 195 413 247 434
+<< ndiffc >>
+rect 55 955 89 989
+rect 139 993 173 1027
+rect 139 925 173 959
+rect 37 72 71 106
+rect 121 76 155 110
+rect 205 72 239 106
+<< pdiffc >>
+rect 55 712 89 746
+rect 55 644 89 678
+rect 139 742 173 776
+rect 139 674 173 708
+rect 139 606 173 640
+rect 37 438 71 472
+rect 205 434 239 468
+<< poly >>
+rect 99 1041 129 1067
+rect 99 889 129 911
+rect 99 873 183 889
+rect 99 839 139 873
+rect 173 839 183 873
+rect 99 823 183 839
+rect 99 791 129 823
+rect 99 565 129 591
+rect 81 497 111 523
+rect 165 497 195 523
+rect 81 299 111 413
+rect 27 283 111 299
+rect 27 249 37 283
+rect 71 249 111 283
+rect 27 233 111 249
+rect 81 131 111 233
+rect 165 299 195 413
+rect 165 283 249 299
+rect 165 249 205 283
+rect 239 249 249 283
+rect 165 233 249 249
+rect 165 131 195 233
+rect 81 21 111 47
+rect 165 21 195 47
+<< polycont >>
+rect 139 839 173 873
+rect 37 249 71 283
+rect 205 249 239 283
+<< locali >>
+rect 0 1071 29 1105
+rect 63 1071 121 1105
+rect 155 1071 213 1105
+rect 247 1071 276 1105
+rect 139 1027 173 1071
+rect 55 989 89 1005
+rect 55 746 89 955
+rect 139 959 173 993
+rect 139 909 173 925
+rect 123 839 139 873
+rect 173 839 241 873
+rect 55 678 89 712
+rect 55 628 89 644
+rect 139 776 173 792
+rect 139 708 173 742
+rect 139 640 173 674
+rect 139 561 173 606
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 173 561
+rect 37 472 71 527
+rect 207 484 241 839
+rect 205 468 241 484
+rect 37 422 71 438
+rect 121 434 205 453
+rect 239 449 241 468
+rect 121 419 239 434
+rect 21 249 37 283
+rect 71 249 87 283
+rect 37 106 71 122
+rect 37 17 71 72
+rect 121 110 155 419
+rect 205 418 239 419
+rect 189 249 205 283
+rect 239 249 255 283
+rect 121 60 155 76
+rect 205 106 239 122
+rect 205 17 239 72
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 276 17
+<< viali >>
+rect 29 1071 63 1105
+rect 121 1071 155 1105
+rect 213 1071 247 1105
+rect 29 527 63 561
+rect 121 527 155 561
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+<< metal1 >>
+rect 0 1105 276 1136
+rect 0 1071 29 1105
+rect 63 1071 121 1105
+rect 155 1071 213 1105
+rect 247 1071 276 1105
+rect 0 1040 276 1071
+rect 0 561 276 592
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 276 561
+rect 0 496 276 527
+rect 0 17 276 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 276 17
+rect 0 -48 276 -17
+<< labels >>
+rlabel locali s 205 249 239 283 4 A
+port 1 nsew
+rlabel locali s 37 249 71 283 4 ISO
+port 2 nsew
+rlabel locali s 55 955 89 989 4 X
+port 7 nsew
+rlabel metal1 s 0 -48 276 48 4 VGND
+port 3 nsew
+rlabel metal1 s 0 1040 276 1136 4 VGND
+port 3 nsew
+rlabel metal1 s 0 496 276 592 4 VPWR
+port 6 nsew
+rlabel nwell s 29 527 63 561 4 VPB
+port 5 nsew
+rlabel pwell s 29 -17 63 17 4 VNB
+port 4 nsew
+<< properties >>
+string FIXED_BBOX 0 0 276 1088
+string GENERATOR jorel retarget, through scripts/gds2mag.tcl
+string MASKHINTS_HVTP 0 827 276 838 0 533 63 827 165 533 276 827 0 377 45 533 231 377 276 533 0 250 276 377
+string MASKHINTS_NPC 0 819 119 893 193 819 276 893 0 229 17 303 91 229 185 303 259 229 276 303 0 195 276 229
+string MASKHINTS_NSDM 0 1066 276 1126 0 886 22 1066 206 886 276 1066 0 885 276 886 0 156 276 203 0 22 4 156 272 22 276 156 0 -38 276 22
+string MASKHINTS_PSDM 0 816 276 817 0 522 22 816 206 522 276 816 0 388 4 522 272 388 276 522 0 271 276 388
+<< end >>

@@ -1,0 +1,197 @@
+# =============================================================================
+# build.py                   Retarget steps from device table to drawing
+# =============================================================================
+
+import copy
+import itertools
+
+import numpy as np
+from dataclasses import dataclass
+
+from . import classes, place, route, rules
+from .draw import draw_row
+from .geometry import MIDDLE, Box, Drawing, centred, frame, nm
+from .table import RetargetError
+
+
+@dataclass
+class Result:
+    drawing:  Drawing
+    devices:  list
+    scales:   dict
+    rows:     list
+
+
+def devices_of(cell_table, rows, glb):
+    """Class map, gate-length bias and fold of the source device table."""
+    if not rows:
+        raise RetargetError(f"{cell_table.name}: the source device table is empty")
+    classified = classes.classify(cell_table, rows)
+    sized, scales = classes.retarget_sizes(cell_table, classified, glb)
+    return classes.fold(sized, rules.BAND_HEIGHT), scales
+
+
+def retarget(cell_table, rows, glb=None):
+    devices, scales = devices_of(cell_table, rows, glb or {})
+    options = []
+    for rank, (rows_placed, width) in enumerate(place.candidates(devices, set(cell_table.ports))):
+        for missing, centring, shifts in _shift_options(rows_placed, width):
+            options.append(((missing, rank, centring), rows_placed, width, shifts))
+    options.sort(key=lambda option: option[0])
+    attempts = 0
+    for _, rows_placed, width, shifts in options:
+        moved = [place.shifted(row, dx / 1000) for row, dx in zip(rows_placed, shifts)]
+        result, tried = _route_placement(cell_table, moved, width)
+        attempts += tried
+        if result is not None:
+            return Result(result, devices, scales, moved)
+        if attempts >= MAX_ATTEMPTS:
+            break
+    raise RetargetError(f"{cell_table.name}: no routing found in {attempts} attempts")
+
+
+MAX_ATTEMPTS = 40
+
+
+def _route_placement(cell_table, rows_placed, width, limit=4):
+    base = Drawing(cell_table.name, nm(width))
+    frame(base)
+    placed = [draw_row(base, row) for row in rows_placed]
+    terminals = route.supply_strips(base, [t for found in placed for t in found.terminals])
+    signal_nets = sorted({t.net for t in terminals} | {gate.device.g for row in rows_placed for slot in row.slots
+                                                      for gate in slot.values() if gate is not None})
+    try:
+        per_row = [list(route.row_contact_sets(row, found, base.width, base, _corridors(found, terminals), limit=6))
+                   for row, found in zip(rows_placed, placed)]
+    except RetargetError:
+        return None, 1
+    attempts = 0
+    for sets in itertools.product(*per_row):
+        contacts = [contact for chosen in sets for contact in chosen]
+        for order in _orders(signal_nets, terminals, contacts):
+            attempts += 1
+            if attempts > limit:
+                return None, attempts
+            drawing = copy.deepcopy(base)
+            route.draw_contacts(drawing, contacts)
+            gate_terminals = [route.Terminal(c.net, _placed_pad(c), c.row, "", "gate") for c in contacts]
+            if not route.route(drawing, terminals + gate_terminals, order):
+                continue
+            route.fill_notches(drawing)
+            try:
+                route.middle_rail(drawing)
+                route.draw_npc(drawing, contacts, placed)
+            except RetargetError:
+                continue
+            labels(drawing, cell_table, contacts, terminals)
+            return drawing, attempts
+    return None, max(attempts, 1)
+
+
+def _shift_options(rows_placed, width, keep=6):
+    """Row shifts (nm) ordered by how many crossing nets find a straight column, then by centring."""
+    scratch = Drawing("scratch", nm(width))
+    strips = []
+    nets = []
+    for row in rows_placed:
+        found = draw_row(scratch, row)
+        strips.append([(t.net, t.box.x0, t.box.x1) for t in found.terminals if t.band == "p"])
+        nets.append({t.net for t in found.terminals} | {g.device.g for slot in row.slots for g in slot.values() if g})
+    crossing = sorted((nets[0] & nets[1]) - {"VGND", "VPWR", "VDDL"})
+    size = nm(width)
+    columns = np.arange(0, size + 1, 10)
+    reach = nm(rules.LI_SPACE) + nm(rules.LI_WIDTH) // 2
+    edge = nm(rules.LI_SPACE) + nm(rules.LI_WIDTH) // 2
+
+    def allowed(row_strips, net):
+        free = np.ones(len(columns), bool)
+        for other, x0, x1 in row_strips:
+            if other != net:
+                free &= ~((columns > x0 - reach) & (columns < x1 + reach))
+        return free
+
+    masks = {net: [allowed(row_strips, net) for row_strips in strips] for net in crossing}
+    bounds = (columns >= edge) & (columns <= size - edge)
+    scored = []
+    lists = [place.offsets(row, width) for row in rows_placed]
+    for shifts in itertools.product(*lists):
+        missing = 0
+        for net in crossing:
+            joint = bounds.copy()
+            for mask, dx in zip(masks[net], shifts):
+                moved = np.zeros(len(columns), bool)
+                step = dx // 10
+                moved[step:] = mask[:len(columns) - step] if step else mask
+                joint &= moved
+            missing += not joint.any()
+        scored.append((missing, sum(lists[i].index(dx) for i, dx in enumerate(shifts)), shifts))
+    scored.sort()
+    return scored[:keep]
+
+
+def _corridors(found, terminals):
+    """x ranges where a diffusion strip's net must pass through the row's gate channel."""
+    corridors = []
+    for terminal in found.terminals:
+        if terminal not in terminals:
+            continue
+        elsewhere = [other for other in terminals if other.net == terminal.net
+                     and (other.row != terminal.row or other.band != terminal.band)]
+        if elsewhere:
+            corridors.append((terminal.net, terminal.box.x0, terminal.box.x1))
+    return corridors
+
+
+def _placed_pad(contact):
+    from .geometry import in_row
+    return in_row(contact.row, contact.pad)
+
+
+def _orders(nets, terminals, contacts):
+    count = {}
+    for net in [t.net for t in terminals] + [c.net for c in contacts]:
+        count[net] = count.get(net, 0) + 1
+    nets = [net for net in nets if count.get(net, 0) > 1]
+    first = sorted(nets, key=lambda net: (-count[net], net))
+    yield first
+    for order in itertools.islice(itertools.permutations(first), 1, 6):
+        yield list(order)
+
+
+# -----------------------------------------------------------------------------
+# Labels
+# -----------------------------------------------------------------------------
+
+def labels(drawing, cell_table, contacts, terminals):
+    from .geometry import HEIGHT, Label, in_row
+    size = nm(rules.LICON)
+    first = 230
+
+    for centre, net in ((0, "VGND"), (HEIGHT, "VGND"), (MIDDLE, "VPWR")):
+        drawing.labels.append(Label("met1.label", first, centre, net))
+        drawing.add("met1.pin", Box(0, centre - 240, drawing.width, centre + 240), net)
+    drawing.labels.append(Label("nwell.label", first, MIDDLE, "VPB"))
+    drawing.add("nwell.pin", centred(first, MIDDLE, size), "VPB")
+    drawing.labels.append(Label("pwell.label", first, 0, "VNB"))
+    drawing.add("pwell.pin", centred(first, 0, size), "VNB")
+
+    for net in cell_table.inputs:
+        pads = [in_row(c.row, c.pad) for c in contacts if c.net == net]
+        if not pads:
+            raise RetargetError(f"{cell_table.name}: input {net} has no gate contact")
+        _pin(drawing, net, pads[0])
+    for net in cell_table.outputs:
+        strips = [t.box for t in terminals if t.net == net]
+        if not strips:
+            raise RetargetError(f"{cell_table.name}: output {net} has no diffusion contact")
+        _pin(drawing, net, strips[0])
+
+
+def _pin(drawing, net, shape_box):
+    from .geometry import Label
+    x = (shape_box.x0 + shape_box.x1) // 2
+    y = (shape_box.y0 + shape_box.y1) // 2
+    x -= x % 5
+    y -= y % 5
+    drawing.labels.append(Label("li1.label", x, y, net))
+    drawing.add("li1.pin", centred(x, y, nm(rules.LI_WIDTH)), net)

@@ -1,0 +1,481 @@
+# =============================================================================
+# route.py                   Gate contacts, maze router and rails
+# =============================================================================
+
+import heapq
+import itertools
+from dataclasses import dataclass
+
+import numpy as np
+import klayout.db as db
+
+from .. import template
+from . import rules
+from .draw import Terminal
+from .geometry import HEIGHT, MIDDLE, Box, centred, in_row, nm, rail_contacts
+from .table import RetargetError
+
+STEP      = 10
+TURN      = 20
+VIA_COST  = 150
+M1_FACTOR = 2
+
+MAX_EXPANDED = 200000
+
+LI, M1 = 0, 1
+FREE, MANY, BARRED = -1, -2, -3
+
+
+# -----------------------------------------------------------------------------
+# Gate contacts
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Contact:
+    net:   str
+    row:   int
+    x:     int
+    y:     int
+    kind:  str           # "np", "n" or "p"
+    poly:  tuple         # boxes in the row frame
+    licon: Box
+    pad:   Box
+    cost:  int
+
+
+def box_gap(a, b):
+    """Chebyshev gap between two boxes; negative where they overlap."""
+    return max(a.x0 - b.x1, b.x0 - a.x1, a.y0 - b.y1, b.y0 - a.y1)
+
+
+def _contact(net, row, kind, columns, x, y, cost):
+    half_x, half_y = nm(rules.LICON) // 2 + nm(rules.POLY_ENC_NEAR), nm(rules.LICON) // 2 + nm(rules.POLY_ENC_FAR)
+    gx0 = min(column.x0 for _, column in columns)
+    gx1 = max(column.x1 for _, column in columns)
+    pad = Box(min(x - half_x, gx0), y - half_y, max(x + half_x, gx1), y + half_y)
+    poly = [pad]
+    for band, column in columns:
+        if band == "n":
+            poly.append(Box(column.x0, column.y0, column.x1, max(column.y1, y)))
+        else:
+            poly.append(Box(column.x0, min(column.y0, y), column.x1, column.y1))
+    li_half = nm(rules.LICON) // 2
+    li_pad = Box(x - li_half - nm(rules.LI_ENCLOSE), y - li_half, x + li_half + nm(rules.LI_ENCLOSE), y + li_half)
+    return Contact(net, row, x, y, kind, tuple(poly), centred(x, y, nm(rules.LICON)), li_pad, cost)
+
+
+def contact_candidates(row, devices, width, corridors=()):
+    """Each gate net's candidate contacts in a row, as lists ordered by cost."""
+    if not row.slots:
+        return []
+    low = devices.n_top + nm(rules.PCON_DIFF) + nm(rules.LICON) // 2
+    high = devices.p_bottom - nm(rules.PCON_PDIFF) - nm(rules.LICON) // 2
+    if low > high:
+        raise RetargetError(f"row {row.index}: no room between the bands for a gate contact")
+    columns = {id(gate): box for gate, _, box in devices.gates}
+
+    wanted = []
+    for slot in row.slots:
+        n, p = slot["n"], slot["p"]
+        if n is not None and p is not None and n.device.g == p.device.g:
+            wanted.append((n.device.g, "np", [("n", columns[id(n)]), ("p", columns[id(p)])], (low + high) // 2))
+        else:
+            if n is not None:
+                wanted.append((n.device.g, "n", [("n", columns[id(n)])], low))
+            if p is not None:
+                wanted.append((p.device.g, "p", [("p", columns[id(p)])], high))
+
+    ys = sorted(set(list(range(low - low % 5, high + 1, 40)) + [high - high % 5]))
+    ys = [y for y in ys if low <= y <= high]
+    found = []
+    for net, kind, gate_columns, preferred in wanted:
+        centre = (gate_columns[0][1].x0 + gate_columns[0][1].x1) // 2
+        options = []
+        for dx in (0, -60, 60, -120, 120, -210, 210, -250, 250, -300, 300):
+            for y in ys:
+                cost = abs(dx) + abs(y - preferred) // 2
+                option = _contact(net, row.index, kind, gate_columns, centre + dx, y, cost)
+                blocked = sum(1 for corridor_net, x0, x1 in corridors if corridor_net != net
+                              and option.pad.x1 + nm(rules.LI_SPACE) > x0 and option.pad.x0 - nm(rules.LI_SPACE) < x1)
+                option = Contact(*[getattr(option, name) for name in ("net", "row", "x", "y", "kind", "poly", "licon", "pad")],
+                                 cost + 10000 * blocked)
+                if _inside(option, width):
+                    options.append(option)
+        options.sort(key=lambda option: (option.cost, option.x, option.y))
+        found.append(options)
+    return found
+
+
+def _inside(contact, width):
+    poly_edge, li_edge = nm(rules.POLY_EDGE), nm(rules.LI_EDGE)
+    return (min(box.x0 for box in contact.poly) >= poly_edge and max(box.x1 for box in contact.poly) <= width - poly_edge
+            and contact.pad.x0 >= li_edge and contact.pad.x1 <= width - li_edge)
+
+
+def _clashes(a, b):
+    if a.net != b.net:
+        if any(box_gap(p, q) < nm(rules.POLY_SPACE) for p in a.poly for q in b.poly):
+            return True
+        if box_gap(a.pad, b.pad) < nm(rules.LI_SPACE):
+            return True
+    return box_gap(a.licon, b.licon) < nm(rules.LICON_SPACE)
+
+
+def _fits(contact, fixed):
+    """Whether a contact keeps its spacing to the drawn gates, contacts and strips of the row."""
+    for net, layer, shape in fixed:
+        if layer == "poly" and net != contact.net and any(box_gap(p, shape) < nm(rules.POLY_SPACE) for p in contact.poly):
+            return False
+        if layer == "licon" and box_gap(contact.licon, shape) < nm(rules.LICON_SPACE):
+            return False
+        if layer == "li1" and net != contact.net and box_gap(contact.pad, shape) < nm(rules.LI_SPACE):
+            return False
+    return True
+
+
+def row_contact_sets(row, devices, width, drawing, corridors=(), limit=400):
+    """Legal sets of gate contacts for a row, cheapest first (row frame)."""
+    candidates = contact_candidates(row, devices, width, corridors)
+    if not candidates:
+        yield []
+        return
+    fixed = []
+    for gate, band, column in devices.gates:
+        fixed.append((gate.device.g, "poly", column))
+    for shape in drawing.shapes:
+        if shape.layer in ("licon", "li1"):
+            local = in_row(row.index, shape.box)
+            if -1000 < local.y0 < MIDDLE + 1000:
+                fixed.append((shape.net, shape.layer, local))
+    candidates = [[option for option in options if _fits(option, fixed)] for options in candidates]
+    if any(not options for options in candidates):
+        raise RetargetError(f"row {row.index}: a gate contact has no legal place")
+    candidates = [options[:60] for options in candidates]
+    sets = []
+    for combination in itertools.product(*candidates):
+        if any(_clashes(a, b) for a, b in itertools.combinations(combination, 2)):
+            continue
+        sets.append((sum(option.cost for option in combination), combination))
+        if len(sets) >= 20000:
+            break
+    sets.sort(key=lambda item: item[0])
+    for _, combination in sets[:limit]:
+        yield list(combination)
+
+
+def draw_contacts(drawing, contacts):
+    for contact in contacts:
+        for shape in contact.poly:
+            drawing.add("poly", in_row(contact.row, shape), contact.net)
+        drawing.add("licon", in_row(contact.row, contact.licon), contact.net)
+        drawing.add("li1", in_row(contact.row, contact.pad), contact.net)
+
+
+def draw_npc(drawing, contacts, rows_devices):
+    """One full-width npc stripe per row that holds the kit's stripe and every gate contact."""
+    for devices in rows_devices:
+        mine = [contact for contact in contacts if contact.row == devices.index]
+        if not mine:
+            continue
+        enclose = nm(rules.NPC_ENCLOSE)
+        low = min([nm(rules.NPC_KIT_LOW)] + [c.licon.y0 - enclose for c in mine])
+        high = max([nm(rules.NPC_KIT_HIGH)] + [c.licon.y1 + enclose for c in mine])
+        if low < devices.n_top + nm(rules.NPC_GATE) or high > devices.p_bottom - nm(rules.NPC_GATE):
+            raise RetargetError(f"row {devices.index}: the npc stripe would reach a gate")
+        drawing.add("npc", in_row(devices.index, Box(0, low, drawing.width, high)))
+
+
+# -----------------------------------------------------------------------------
+# Supplies
+# -----------------------------------------------------------------------------
+
+def supply_strips(drawing, terminals):
+    """Run each supply strip straight to its rail; returns the terminals not yet joined."""
+    li_half = nm(template.LI_RAIL) // 2
+    left = []
+    for terminal in terminals:
+        box = terminal.box
+        if terminal.net == "VGND" and terminal.band == "n":
+            rail = 0 if terminal.row == 0 else HEIGHT
+            drawing.add("li1", Box(box.x0, min(box.y0, rail - li_half), box.x1, max(box.y1, rail + li_half)), "VGND")
+        elif terminal.net == "VPWR" and terminal.band == "p":
+            drawing.add("li1", Box(box.x0, min(box.y0, MIDDLE - li_half), box.x1, max(box.y1, MIDDLE + li_half)), "VPWR")
+        elif terminal.net in ("VGND", "VPWR"):
+            raise RetargetError(f"{terminal.net} on the {terminal.band} band is not joined to its rail")
+        else:
+            left.append(terminal)
+    return left
+
+
+def middle_rail(drawing):
+    """The VPWR li1 rail, cut where signal nets cross between the rows, with its mcon."""
+    li_half, space = nm(template.LI_RAIL) // 2, nm(rules.LI_SPACE)
+    band = Box(0, MIDDLE - li_half, drawing.width, MIDDLE + li_half)
+    gaps = sorted((shape.box.x0 - space, shape.box.x1 + space) for shape in drawing.on("li1")
+                  if shape.net != "VPWR" and shape.box.overlaps(band))
+    if any(shape.net in ("VGND", "VDDL") for shape in drawing.on("li1") if shape.box.overlaps(band)):
+        raise RetargetError("a VGND or VDDL li1 shape crosses the VPWR rail")
+    pieces, start = [], 0
+    for x0, x1 in gaps:
+        if x0 > start:
+            pieces.append((start, x0))
+        start = max(start, x1)
+    if start < drawing.width:
+        pieces.append((start, drawing.width))
+
+    size = nm(rules.MCON)
+    strips = [shape.box for shape in drawing.on("li1", "VPWR")]
+    placed = []
+    for x0, x1 in pieces:
+        if x1 - x0 < size:
+            continue
+        piece = Box(x0, band.y0, x1, band.y1)
+        centres = rail_contacts(x0, x1)
+        if not centres:
+            centre = (x0 + x1) // 2
+            centre -= centre % 5
+            if all(abs(centre - other) >= size + nm(rules.MCON_SPACE) for other in placed):
+                centres = [centre]
+        carries = any(strip.touches(piece) for strip in strips)
+        if not centres:
+            if carries:
+                raise RetargetError(f"the VPWR rail piece at x {x0 / 1000:g} to {x1 / 1000:g} um has no room for mcon")
+            continue
+        drawing.add("li1", piece, "VPWR")
+        for centre in centres:
+            drawing.add("mcon", centred(centre, MIDDLE, size), "VPWR")
+            placed.append(centre)
+    for strip in strips:
+        if strip.y1 < band.y0 or strip.y0 > band.y1:
+            continue
+        if not any(shape.box.touches(strip) and shape.box.y0 == band.y0 and shape.box.y1 == band.y1
+                   for shape in drawing.on("li1", "VPWR")):
+            raise RetargetError("a VPWR strip lost its rail to a crossing net")
+
+
+# -----------------------------------------------------------------------------
+# Maze router
+# -----------------------------------------------------------------------------
+
+class Router:
+    """A* on a 10 nm grid over li1 and met1, with obstacles grown by spacing and half width."""
+
+    def __init__(self, drawing, nets):
+        self.drawing = drawing
+        self.nets = list(nets)
+        self.ids = {net: index for index, net in enumerate(self.nets)}
+        width = drawing.width
+        edge = nm(rules.LI_EDGE) + nm(rules.LI_WIDTH) // 2
+        self.xs = np.arange(edge, width - edge + 1, STEP)
+        self.ys = np.arange(0, HEIGHT + 1, STEP)
+        shape = (len(self.xs), len(self.ys))
+        self.grid = {LI: np.full(shape, FREE, np.int16), M1: np.full(shape, FREE, np.int16)}
+        self.pads = np.full(shape, FREE, np.int16)
+
+        # met1 keeps out of the rail bands and off the cell sides
+        band = nm(template.RAIL_BAND)
+        for centre in (0, MIDDLE, HEIGHT):
+            self._bar(self.grid[M1], Box(-10**6, centre - band - nm(rules.LI_WIDTH) // 2, 10**6, centre + band + nm(rules.LI_WIDTH) // 2))
+            self._bar(self.pads, Box(-10**6, centre - band - nm(rules.M1_PAD) // 2, 10**6, centre + band + nm(rules.M1_PAD) // 2))
+        m1_edge = nm(rules.M1_EDGE) + nm(rules.M1_PAD) // 2
+        self._bar(self.pads, Box(-10**6, -10**6, m1_edge, 10**6))
+        self._bar(self.pads, Box(width - m1_edge, -10**6, 10**6, 10**6))
+
+        # li1 crossing the middle band goes straight through it
+        reach = nm(template.LI_RAIL) // 2 + nm(rules.LI_SPACE) + nm(rules.LI_WIDTH) // 2
+        self.crossing = (np.abs(self.ys - MIDDLE) < reach)
+
+        # a crossing keeps li1 spacing to the neighbours' whole rails at the cell sides
+        side = nm(rules.LI_SPACE) + nm(rules.LI_WIDTH) // 2
+        near_side = (self.xs < side) | (self.xs > width - side)
+        self.grid[LI][np.ix_(near_side, self.crossing)] = BARRED
+
+        for shape in drawing.shapes:
+            if shape.layer in ("li1", "met1"):
+                self.block(shape.layer, shape.box, shape.net)
+
+    def _range(self, values, low, high):
+        return np.searchsorted(values, low, "right"), np.searchsorted(values, high, "left")
+
+    def _bar(self, grid, box):
+        i0, i1 = self._range(self.xs, box.x0, box.x1)
+        j0, j1 = self._range(self.ys, box.y0, box.y1)
+        grid[i0:i1, j0:j1] = BARRED
+
+    def _mark(self, grid, box, net_id):
+        i0, i1 = self._range(self.xs, box.x0, box.x1)
+        j0, j1 = self._range(self.ys, box.y0, box.y1)
+        part = grid[i0:i1, j0:j1]
+        others = (part != FREE) & (part != net_id) & (part != BARRED)
+        part[others] = MANY
+        part[part == FREE] = net_id
+
+    def block(self, layer, box, net):
+        net_id = self.ids.get(net, MANY) if net else MANY
+        if layer == "li1":
+            self._mark(self.grid[LI], box.grown(nm(rules.LI_SPACE) + nm(rules.LI_WIDTH) // 2), net_id)
+        elif layer == "met1":
+            self._mark(self.grid[M1], box.grown(nm(rules.M1_SPACE) + nm(rules.LI_WIDTH) // 2), net_id)
+            self._mark(self.pads, box.grown(nm(rules.M1_SPACE) + nm(rules.M1_PAD) // 2), net_id)
+
+    def _open(self, layer, i, j, net_id):
+        value = self.grid[layer][i, j]
+        return value == FREE or value == net_id
+
+    def nodes_in(self, box, net_id):
+        """Nodes whose wire square lies wholly in the box, so that a wire joins it without a neck."""
+        half = nm(rules.LI_WIDTH) // 2
+        x0, x1 = (box.x0 + half, box.x1 - half) if box.width >= 2 * half else ((box.x0 + box.x1) // 2,) * 2
+        y0, y1 = (box.y0 + half, box.y1 - half) if box.height >= 2 * half else ((box.y0 + box.y1) // 2,) * 2
+        i0, i1 = np.searchsorted(self.xs, x0, "left"), np.searchsorted(self.xs, x1, "right")
+        j0, j1 = np.searchsorted(self.ys, y0, "left"), np.searchsorted(self.ys, y1, "right")
+        return {(LI, i, j) for i in range(i0, i1) for j in range(j0, j1) if self._open(LI, i, j, net_id)}
+
+    def search(self, sources, targets, net_id):
+        if not sources or not targets:
+            return None
+        tx0 = min(i for _, i, _ in targets)
+        tx1 = max(i for _, i, _ in targets)
+        ty0 = min(j for _, _, j in targets)
+        ty1 = max(j for _, _, j in targets)
+
+        def estimate(i, j):
+            return max(tx0 - i, 0, i - tx1) + max(ty0 - j, 0, j - ty1)
+
+        best, parent, heap = {}, {}, []
+        for layer, i, j in sources:
+            state = (layer, i, j, 2)
+            best[state] = 0
+            heapq.heappush(heap, (estimate(i, j), 0, state))
+        nx, ny = len(self.xs), len(self.ys)
+        expanded = 0
+        while heap:
+            expanded += 1
+            if expanded > MAX_EXPANDED:
+                return None
+            _, cost, state = heapq.heappop(heap)
+            if best.get(state, 1 << 60) < cost:
+                continue
+            layer, i, j, heading = state
+            if (layer, i, j) in targets and layer == LI:
+                path = [state]
+                while path[-1] in parent:
+                    path.append(parent[path[-1]])
+                return [(s[0], s[1], s[2]) for s in reversed(path)]
+            steps = []
+            for di, dj, direction in ((1, 0, 0), (-1, 0, 0), (0, 1, 1), (0, -1, 1)):
+                a, b = i + di, j + dj
+                if not (0 <= a < nx and 0 <= b < ny):
+                    continue
+                if layer == LI and direction == 0 and (self.crossing[j] or self.crossing[b]):
+                    continue
+                if not self._open(layer, a, b, net_id):
+                    continue
+                step = M1_FACTOR if layer == M1 else 1
+                if heading != 2 and heading != direction:
+                    step += TURN
+                steps.append(((layer, a, b, direction), step))
+            other = M1 if layer == LI else LI
+            if self._open(other, i, j, net_id) and self._open(LI, i, j, net_id) and not self.crossing[j]:
+                value = self.pads[i, j]
+                if value == FREE or value == net_id:
+                    steps.append(((other, i, j, 2), VIA_COST))
+            for following, step in steps:
+                total = cost + step
+                if total < best.get(following, 1 << 60):
+                    best[following] = total
+                    parent[following] = state
+                    heapq.heappush(heap, (total + estimate(following[1], following[2]), total, following))
+        return None
+
+    def shapes(self, path):
+        """li1 and met1 wires, mcon and pads along a path."""
+        found = []
+        half = nm(rules.LI_WIDTH) // 2
+        start = 0
+        for index in range(1, len(path) + 1):
+            if index < len(path) and path[index][0] == path[start][0]:
+                a, b, c = path[start], path[index - 1], path[index]
+                straight = (a[1] == b[1] == c[1]) or (a[2] == b[2] == c[2])
+                if straight:
+                    continue
+            first, last = path[start], path[index - 1]
+            x0, x1 = sorted((int(self.xs[first[1]]), int(self.xs[last[1]])))
+            y0, y1 = sorted((int(self.ys[first[2]]), int(self.ys[last[2]])))
+            found.append(("li1" if first[0] == LI else "met1", Box(x0 - half, y0 - half, x1 + half, y1 + half)))
+            if index < len(path) and path[index][0] != first[0]:
+                x, y = int(self.xs[last[1]]), int(self.ys[last[2]])
+                found.append(("mcon", centred(x, y, nm(rules.MCON))))
+                found.append(("met1", centred(x, y, nm(rules.M1_PAD))))
+                found.append(("li1", centred(x, y, nm(rules.LI_WIDTH))))
+            start = index if index < len(path) and path[index][0] != first[0] else index - 1 if index < len(path) else index
+        return found
+
+    def connect(self, net, boxes):
+        """Join the li1 boxes of one net; returns the shapes added, or None."""
+        net_id = self.ids[net]
+        groups = [self.nodes_in(box, net_id) for box in boxes]
+        if any(not group for group in groups):
+            return None
+        tree, rest, added = set(groups[0]), [set(group) for group in groups[1:]], []
+        while rest:
+            targets = set().union(*rest)
+            path = self.search(tree, targets, net_id)
+            if path is None:
+                return None
+            end = path[-1]
+            reached = next(group for group in rest if end in group)
+            rest.remove(reached)
+            tree |= reached
+            for shape_layer, shape_box in self.shapes(path):
+                added.append((shape_layer, shape_box))
+                if shape_layer in ("li1", "met1"):
+                    self.block(shape_layer, shape_box, net)
+                    if shape_layer == "li1":
+                        tree |= self.nodes_in(shape_box, net_id)
+        return added
+
+
+def route(drawing, terminals, order):
+    """Route every signal net in the given order; returns False where one fails."""
+    by_net = {}
+    for terminal in terminals:
+        by_net.setdefault(terminal.net, []).append(terminal.box)
+    router = Router(drawing, sorted({shape.net for shape in drawing.shapes if shape.net} | set(by_net)))
+    for net in order:
+        boxes = by_net.get(net, [])
+        if len(boxes) < 2:
+            continue
+        added = router.connect(net, boxes)
+        if added is None:
+            return False
+        for layer, shape_box in added:
+            drawing.add(layer, shape_box, net)
+    return True
+
+
+def fill_notches(drawing):
+    """Close gaps under li1 spacing between shapes of one net, where no other net is near."""
+    space = nm(rules.LI_SPACE)
+    nets = sorted({shape.net for shape in drawing.on("li1") if shape.net})
+    regions = {}
+    for net in nets:
+        region = db.Region()
+        for shape in drawing.on("li1", net):
+            region.insert(db.Box(shape.box.x0, shape.box.y0, shape.box.x1, shape.box.y1))
+        regions[net] = region.merged()
+    for net in nets:
+        closed = regions[net].sized(space // 2).sized(-space // 2)
+        extra = closed - regions[net]
+        if extra.is_empty():
+            continue
+        others = db.Region()
+        for other in nets:
+            if other != net:
+                others += regions[other]
+        if not closed.separation_check(others, space).is_empty() or not (closed & others).is_empty():
+            continue
+        for polygon in extra.each():
+            for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                bbox = piece.bbox()
+                drawing.add("li1", Box(bbox.left, bbox.bottom, bbox.right, bbox.top), net)

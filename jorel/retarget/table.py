@@ -1,0 +1,89 @@
+# =============================================================================
+# table.py                   Per-cell tables of the retargeter
+# =============================================================================
+
+from dataclasses import dataclass, field
+
+# -----------------------------------------------------------------------------
+# Device classes
+# -----------------------------------------------------------------------------
+
+# Target width per class and band at drive 1 (um). Inner stages take the
+# narrowest width that every model bin of both devices holds.
+CLASS_WIDTHS = {
+    "output":     {"n": 0.65, "p": 1.00},
+    "pull-up":    {"p": 0.42},
+    "pull-down":  {"n": 0.42},
+    "contention": {"p": 0.42},
+    "low-domain": {"n": 0.42, "p": 0.42},
+    "stack":      {"n": 0.42, "p": 0.42},
+}
+
+CLASSES = tuple(CLASS_WIDTHS)
+
+MODEL_MAP = {
+    "nfet_01v8": "nfet_01v8",
+    "pfet_01v8": "pfet_01v8_hvt",
+}
+
+SUPPLIES = ("VGND", "VPWR", "VDDL")
+
+
+@dataclass(frozen=True)
+class CellTable:
+    name:       str
+    function:   str
+    inputs:     tuple
+    outputs:    tuple
+    drive:      int
+    kit:        str
+    supplies:   tuple = ("VGND", "VNB", "VPB", "VPWR")
+    isolation:  str = ""
+    clamp:      str = ""
+    glb:        dict = field(default_factory=dict)
+    overrides:  dict = field(default_factory=dict)
+
+    @property
+    def ports(self):
+        return tuple(sorted(self.inputs + self.outputs + self.supplies))
+
+
+# -----------------------------------------------------------------------------
+# Cells
+# -----------------------------------------------------------------------------
+
+# The default gate-length scale is 1.0 for every class until the GLB study
+# decides otherwise; --glb sets it per run.
+TABLES = {
+    "jorel_clamp0_1": CellTable(
+        name      = "jorel_clamp0_1",
+        function  = "A&!ISO",
+        inputs    = ("A", "ISO"),
+        outputs   = ("X",),
+        drive     = 1,
+        kit       = "sky130_fd_sc_hd__lpflow_inputiso0p_1",
+        isolation = "ISO",
+        clamp     = "0",
+    ),
+    "jorel_clamp1_1": CellTable(
+        name      = "jorel_clamp1_1",
+        function  = "A|ISO",
+        inputs    = ("A", "ISO"),
+        outputs   = ("X",),
+        drive     = 1,
+        kit       = "sky130_fd_sc_hd__lpflow_inputiso1p_1",
+        isolation = "ISO",
+        clamp     = "1",
+    ),
+}
+
+
+def table(cell):
+    try:
+        return TABLES[cell]
+    except KeyError:
+        raise RetargetError(f"{cell}: no cell table (known: {', '.join(sorted(TABLES))})") from None
+
+
+class RetargetError(Exception):
+    """A fault in the input or options of one retarget run."""
