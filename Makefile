@@ -11,7 +11,10 @@ BUILD   := build
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup cells views extract test signoff check clean
+# run a step and print its elapsed time, keeping its exit status
+timed = start=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all setup cells views extract test rails area signoff check clean
 
 all: cells
 
@@ -33,9 +36,7 @@ $(VENV)/.done: requirements.txt pyproject.toml
 # Each cell is retargeted into build/; the committed views are copies that
 # [[rebuilt]] compares with these.
 cells: setup
-	@for cell in $(CELLS); do \
-	    $(JOREL) retarget $$cell --out $(BUILD) || exit 1; \
-	done
+	@$(call timed,retarget,for cell in $(CELLS); do $(JOREL) retarget $$cell --out $(BUILD) || exit 1; done)
 
 views: cells
 	@for kind in cells lef cdl verilog; do \
@@ -50,15 +51,20 @@ extract: cells
 # -----------------------------------------------------------------------------
 
 test: setup
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	@$(call timed,unit tests,$(PYTHON) -m pytest -q -p no:cacheprovider tests)
 
 rails: cells
-	$(JOREL) check-rails $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(CELLS)))
+	@$(call timed,check-rails,$(JOREL) check-rails $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(CELLS))))
+
+# Stand-in for the spec's area rows, which signoff measures on the drawn
+# bounding box rather than on the cell outline (see signoff/pending).
+area: cells
+	@$(call timed,check-area,$(JOREL) check-area $(CELLS))
 
 signoff: cells
-	$(SIGNOFF) run signoff/jorel.toml
+	@$(call timed,signoff run,$(SIGNOFF) run signoff/jorel.toml)
 
-check: test rails signoff
+check: test rails area signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -15,6 +15,9 @@ def main(argv=None):
     if argv[:1] == ["check-rails"]:
         from .checks import rails as rails_check
         return rails_check.main(argv[1:])
+    if argv[:1] == ["check-area"]:
+        from .checks import area as area_check
+        return area_check.main(argv[1:])
 
     parser = argparse.ArgumentParser(prog="jorel")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -26,6 +29,7 @@ def main(argv=None):
     one.add_argument("--out", default=None, help="folder for the views (default: the repository's)")
 
     commands.add_parser("check-rails", help="rail ownership of built cells (GDS ...)")
+    commands.add_parser("check-area", help="cell outlines against the area rows (CELL ...)")
 
     args = parser.parse_args(argv)
     if args.command == "retarget":

@@ -9,7 +9,7 @@ from pathlib import Path
 from .. import source as sources
 from ..views import cdl, gds, lef, mag, report, verilog
 from . import build, classes
-from .table import RetargetError, table
+from .table import RetargetError, lookup
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -35,7 +35,7 @@ def read_source(cell, path):
 
 def retarget(cell, glb_text="", path="pdkmaster", out=None):
     """Every view of one cell; nothing is written unless all steps pass."""
-    cell_table = table(cell)
+    cell_table = lookup(cell)
     scales = classes.parse_glb(glb_text)
     rows, path_used, reason = read_source(cell, path)
     result = build.retarget(cell_table, rows, scales)

@@ -78,7 +78,7 @@ TABLES = {
 }
 
 
-def table(cell):
+def lookup(cell):
     try:
         return TABLES[cell]
     except KeyError:

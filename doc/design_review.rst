@@ -1,0 +1,149 @@
+.. ===========================================================================
+.. design_review.rst          Review findings of the JOREL plan
+.. ===========================================================================
+
+=====================
+JOREL design review
+=====================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before design work by readers who had no part in it and
+worked concrete cases through it. Each finding below gives the failing case
+that was shown, its severity, the fix in the plan, and the test or run that
+covers it. Where that test or run does not exist yet, the covering row of
+signoff/pending is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 1
+     - Five fault builds at full length take about 37 minutes on 2 cores and
+       push CI past 60 minutes.
+     - high
+     - Each fault build remakes only what its patch touches. CI is budgeted at
+       45 minutes.
+     - the stage times that .ci/run prints; the faults are the rows
+       ``plan:fault:*``
+   * - 2
+     - With A and ISO of jorel_clamp0_1 swapped, a strict characteriser stops
+       the build, and signoff counts that as no catch.
+     - high
+     - The fault rebuilds the layout and CDL only, and logic catches the swap
+       against the committed Verilog.
+     - ``plan:fault:clamp0_swapped``
+   * - 3
+     - A CMLS that enters sleep from A = 1 settles with its output stage near
+       mid-rail (729 nA against 1.7 pA from A = 0).
+     - high
+     - The sleep bench enters sleep from each prior A, seeds the operating
+       point and keeps the worse history; rows CELL_sleep_state bind.
+     - ``plan:bench:sleep`` and the spec rows of the shifters
+   * - 4
+     - A 3-site jorel_clamp0_1 must carry its inverter output across the
+       middle rail, where the plan had whole li1, met1 and met2.
+     - high
+     - The middle li1 rail may have gaps for signal nets; met1 stays whole;
+       check-rails accepts a signal gap and fails VDDL there.
+     - tests/test_rails.py; both clamps cross on li1 (A_N, X_N) and pass drc
+       and abutment
+   * - 5
+     - Committed .mag views carry the GDS write time, so a rebuild never
+       equals them.
+     - high
+     - The GDS is written without timestamps. Setting the port order in Magic
+       stamps the wall clock, so scripts/gds2mag.tcl puts back the stamp that
+       Magic took from the GDS.
+     - ``test_two_builds_are_byte_equal`` in tests/test_retarget.py; signoff
+       rebuilt
+   * - 6
+     - Four low-to-high bits leave one of the four clamps unplaced, and the
+       routed check fails.
+     - high
+     - A 6-bit counter, and a block build that fails where a library cell is
+       missing.
+     - ``plan:block:xdom``
+   * - 7
+     - The kit has no sky130_fd_sc_hd Liberty at 1.20 or 1.08 V, so the low
+       domain would be timed about twice too fast.
+     - medium
+     - The low domain's kit cells are characterised at the VDDL corners into
+       lib/jorel_lowkit and signed off as kind models.
+     - ``plan:lib:lowkit``
+   * - 8
+     - Flexcell's 0.84 um minimum width folds each nfet in two, and the clamps
+       grow past their area rows.
+     - high
+     - The class map sets the width per class, 0.42 um for inner stages.
+     - ``test_class_map_of_clamp0``; both clamps are 3 sites (7.5072 um2) in
+       jorel check-area
+   * - 9
+     - Longer L raises leakage in some model bins, and a bin check on L finds
+       nothing because L bins have no gap.
+     - medium
+     - The fold step checks finger width. Every class keeps scale 1.0 until
+       the study decides each class at all three corners.
+     - ``test_finger_under_the_narrowest_bin`` and ``test_bad_glb``;
+       ``plan:study:glb``
+   * - 10
+     - A source edit with a failed c4m install falls back to an old table and
+       rebuilds the old cell unnoticed.
+     - medium
+     - Tables carry their generator's hash, and an unrequested fallback is an
+       error. Until the fallback path is built it is refused outright.
+     - ``test_unrequested_path_is_refused``; ``plan:source:fallback``
+   * - 11
+     - The kit's pull-ups are already pfet_01v8_hvt, and at ss the output
+       nfet of jorel_clamp1_1 alone leaks 0.82 of the kit's worst state.
+     - high
+     - None to the rows, which stay at parity. Longer L, stacking and width
+       are the levers; a cell that misses a row stays pending with its figure.
+     - the sleep_leak rows in signoff/pending
+   * - 12
+     - Two gates of L 0.18 um around a shared contact need 4 sites, past the
+       9.39 um2 row of jorel_clamp0_1.
+     - medium
+     - None to the row. Long L goes only to devices of the sleep path, and a
+       fourth site shows as an unmet area row.
+     - jorel check-area; ``plan:study:glb``
+
+2. Second reading
+=================
+
+A second reading of the plan and the specification found the cases below.
+Neither part is built yet, so neither case could be simulated, and each rule
+stands as a row of signoff/pending until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - Every corner keeps VDDL near 0.67 of VPWR. A shifter that just flips
+       at ss may not flip with VPWR raised to 1.95 V and VDDL left at
+       1.08 V, and no swing or delay row would see it.
+     - high
+     - The lowest VDDL at which shifters must switch is to be stated, and the
+       swing and delay benches run it with VPWR at 1.95 V at every process and
+       temperature, after a real transition.
+     - ``plan:review:vddl_low_vpwr_high``
+   * - R2
+     - The low-domain library would hold no setup or hold arcs for the
+       counter's flip-flops, so OpenSTA would check none of their data pins.
+     - high
+     - Setup and hold are characterised for clocked kit cells, with their own
+       CI budget line, and the timing report fails where a register data pin
+       has no check.
+     - ``plan:review:lowkit_setup_hold``
