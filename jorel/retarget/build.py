@@ -38,22 +38,23 @@ def retarget(cell_table, rows, glb=None):
         for missing, centring, shifts in _shift_options(rows_placed, width):
             options.append(((missing, rank, centring), rows_placed, width, shifts))
     options.sort(key=lambda option: option[0])
+
+    # li1 alone first, as the kit's cells are wired; met1 only where that fails
     attempts = 0
-    for _, rows_placed, width, shifts in options:
-        moved = [place.shifted(row, dx / 1000) for row, dx in zip(rows_placed, shifts)]
-        result, tried = _route_placement(cell_table, moved, width)
-        attempts += tried
-        if result is not None:
-            return Result(result, devices, scales, moved)
-        if attempts >= MAX_ATTEMPTS:
-            break
+    for metal1 in (False, True):
+        for _, rows_placed, width, shifts in options[:MAX_PLACEMENTS]:
+            moved = [place.shifted(row, dx / 1000) for row, dx in zip(rows_placed, shifts)]
+            result, tried = _route_placement(cell_table, moved, width, metal1)
+            attempts += tried
+            if result is not None:
+                return Result(result, devices, scales, moved)
     raise RetargetError(f"{cell_table.name}: no routing found in {attempts} attempts")
 
 
-MAX_ATTEMPTS = 40
+MAX_PLACEMENTS = 10
 
 
-def _route_placement(cell_table, rows_placed, width, limit=4):
+def _route_placement(cell_table, rows_placed, width, metal1, limit=4):
     base = Drawing(cell_table.name, nm(width))
     frame(base)
     placed = [draw_row(base, row) for row in rows_placed]
@@ -75,7 +76,7 @@ def _route_placement(cell_table, rows_placed, width, limit=4):
             drawing = copy.deepcopy(base)
             route.draw_contacts(drawing, contacts)
             gate_terminals = [route.Terminal(c.net, _placed_pad(c), c.row, "", "gate") for c in contacts]
-            if not route.route(drawing, terminals + gate_terminals, order):
+            if not route.route(drawing, terminals + gate_terminals, order, metal1):
                 continue
             route.fill_notches(drawing)
             try:

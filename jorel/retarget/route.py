@@ -260,7 +260,8 @@ def middle_rail(drawing):
 class Router:
     """A* on a 10 nm grid over li1 and met1, with obstacles grown by spacing and half width."""
 
-    def __init__(self, drawing, nets):
+    def __init__(self, drawing, nets, metal1=True):
+        self.metal1 = metal1
         self.drawing = drawing
         self.nets = list(nets)
         self.ids = {net: index for index, net in enumerate(self.nets)}
@@ -376,7 +377,7 @@ class Router:
                     step += TURN
                 steps.append(((layer, a, b, direction), step))
             other = M1 if layer == LI else LI
-            if self._open(other, i, j, net_id) and self._open(LI, i, j, net_id) and not self.crossing[j]:
+            if self.metal1 and self._open(other, i, j, net_id) and self._open(LI, i, j, net_id) and not self.crossing[j]:
                 value = self.pads[i, j]
                 if value == FREE or value == net_id:
                     steps.append(((other, i, j, 2), VIA_COST))
@@ -436,12 +437,12 @@ class Router:
         return added
 
 
-def route(drawing, terminals, order):
+def route(drawing, terminals, order, metal1=True):
     """Route every signal net in the given order; returns False where one fails."""
     by_net = {}
     for terminal in terminals:
         by_net.setdefault(terminal.net, []).append(terminal.box)
-    router = Router(drawing, sorted({shape.net for shape in drawing.shapes if shape.net} | set(by_net)))
+    router = Router(drawing, sorted({shape.net for shape in drawing.shapes if shape.net} | set(by_net)), metal1)
     for net in order:
         boxes = by_net.get(net, [])
         if len(boxes) < 2:
