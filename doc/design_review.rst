@@ -9,11 +9,12 @@ JOREL design review
 1. Review of the plan
 =====================
 
-The plan was reviewed before design work by readers who had no part in it and
-worked concrete cases through it. Each finding below gives the failing case
-that was shown, its severity, the fix in the plan, and the test or run that
-covers it. Where that test or run does not exist yet, the covering row of
-signoff/pending is named instead.
+The plan was reviewed before design work in three independent readings of the
+requirements and the plan: ordinary operation, limits and mode changes, and
+budgets. Each finding below gives the failing case that was shown, its
+severity, the fix in the plan, and the test or run that covers it. Where that
+test or run does not exist yet, the covering row of signoff/pending is named
+instead.
 
 .. list-table::
    :header-rows: 1
