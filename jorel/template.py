@@ -8,7 +8,6 @@
 
 SITE_NAME    = "jorel_dbl"
 SITE_WIDTH   = 0.46
-ROW_HEIGHT   = 2.72
 CELL_HEIGHT  = 5.44
 
 RAIL_WIDTH   = 0.48
@@ -65,13 +64,6 @@ LAYERS = {
     "areaid.sc":   (81, 4),
     "boundary":    (235, 4),
 }
-
-# metal stack from the bottom, with the cut that joins each to the one below
-STACK = (
-    ("li1",  "licon"),
-    ("met1", "mcon"),
-    ("met2", "via"),
-)
 
 POWER_NETS  = ("VPWR", "VGND", "VPB", "VNB")
 LOW_SUPPLY  = "VDDL"

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .. import source as sources
 from ..views import cdl, gds, lef, mag, report, verilog
+from ..views.files import replace_atomically
 from . import build, classes
 from .table import RetargetError, lookup
 
@@ -56,7 +57,6 @@ def retarget(cell, glb_text="", path="pdkmaster", out=None):
                              ("verilog", "v"), ("report", "json")):
             target = where[name] / f"{cell}.{suffix}"
             data = (scratch / f"{cell}.{suffix}").read_bytes()
-            from ..views.files import replace_atomically
             replace_atomically(target, lambda temporary, data=data: temporary.write_bytes(data))
         lef.write_site(where["lef"] / "jorel_site.lef")
     return result, where

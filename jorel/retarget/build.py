@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 from . import classes, place, route, rules
 from .draw import draw_row
-from .geometry import MIDDLE, Box, Drawing, centred, frame, nm
+from .geometry import HEIGHT, MIDDLE, Box, Drawing, Label, centred, frame, in_row, nm
 from .table import RetargetError
 
 
@@ -144,7 +144,6 @@ def _corridors(found, terminals):
 
 
 def _placed_pad(contact):
-    from .geometry import in_row
     return in_row(contact.row, contact.pad)
 
 
@@ -164,7 +163,6 @@ def _orders(nets, terminals, contacts):
 # -----------------------------------------------------------------------------
 
 def labels(drawing, cell_table, contacts, terminals):
-    from .geometry import HEIGHT, Label, in_row
     size = nm(rules.LICON)
     first = 230
 
@@ -189,7 +187,6 @@ def labels(drawing, cell_table, contacts, terminals):
 
 
 def _pin(drawing, net, shape_box):
-    from .geometry import Label
     x = (shape_box.x0 + shape_box.x1) // 2
     y = (shape_box.y0 + shape_box.y1) // 2
     x -= x % 5

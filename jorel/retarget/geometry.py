@@ -39,9 +39,6 @@ class Box:
     def touches(self, other):
         return self.x0 <= other.x1 and other.x0 <= self.x1 and self.y0 <= other.y1 and other.y0 <= self.y1
 
-    def contains(self, x, y):
-        return self.x0 <= x <= self.x1 and self.y0 <= y <= self.y1
-
     @property
     def width(self):
         return self.x1 - self.x0
@@ -49,10 +46,6 @@ class Box:
     @property
     def height(self):
         return self.y1 - self.y0
-
-
-def box(x0, y0, x1, y1):
-    return Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
 def centred(x, y, width, height=None):

@@ -391,25 +391,21 @@ class Router:
 
     def shapes(self, path):
         """li1 and met1 wires, mcon and pads along a path."""
-        found = []
-        half = nm(rules.LI_WIDTH) // 2
-        start = 0
-        for index in range(1, len(path) + 1):
-            if index < len(path) and path[index][0] == path[start][0]:
-                a, b, c = path[start], path[index - 1], path[index]
-                straight = (a[1] == b[1] == c[1]) or (a[2] == b[2] == c[2])
-                if straight:
-                    continue
-            first, last = path[start], path[index - 1]
-            x0, x1 = sorted((int(self.xs[first[1]]), int(self.xs[last[1]])))
-            y0, y1 = sorted((int(self.ys[first[2]]), int(self.ys[last[2]])))
-            found.append(("li1" if first[0] == LI else "met1", Box(x0 - half, y0 - half, x1 + half, y1 + half)))
-            if index < len(path) and path[index][0] != first[0]:
-                x, y = int(self.xs[last[1]]), int(self.ys[last[2]])
+        found, half = [], nm(rules.LI_WIDTH) // 2
+        runs = [list(group) for _, group in itertools.groupby(path, key=lambda node: node[0])]
+        for number, run in enumerate(runs):
+            layer = "li1" if run[0][0] == LI else "met1"
+            turns = [b for a, b, c in zip(run, run[1:], run[2:]) if not (a[1] == b[1] == c[1] or a[2] == b[2] == c[2])]
+            corners = [run[0], *turns, run[-1]]
+            for first, last in zip(corners, corners[1:]):
+                x0, x1 = sorted((int(self.xs[first[1]]), int(self.xs[last[1]])))
+                y0, y1 = sorted((int(self.ys[first[2]]), int(self.ys[last[2]])))
+                found.append((layer, Box(x0 - half, y0 - half, x1 + half, y1 + half)))
+            if number + 1 < len(runs):
+                x, y = int(self.xs[run[-1][1]]), int(self.ys[run[-1][2]])
                 found.append(("mcon", centred(x, y, nm(rules.MCON))))
                 found.append(("met1", centred(x, y, nm(rules.M1_PAD))))
                 found.append(("li1", centred(x, y, nm(rules.LI_WIDTH))))
-            start = index if index < len(path) and path[index][0] != first[0] else index - 1 if index < len(path) else index
         return found
 
     def connect(self, net, boxes):
