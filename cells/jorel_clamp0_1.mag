@@ -146,7 +146,7 @@ rect 203 746 237 771
 rect 203 678 237 712
 rect 203 628 237 644
 rect 87 468 137 484
-rect 121 449 137 468
+rect 121 450 137 468
 rect 171 527 213 561
 rect 247 527 276 561
 rect 171 472 205 527

@@ -138,15 +138,14 @@ rect 37 472 71 527
 rect 207 484 241 839
 rect 205 468 241 484
 rect 37 422 71 438
-rect 121 434 205 453
-rect 239 449 241 468
-rect 121 419 239 434
+rect 121 434 205 452
+rect 239 450 241 468
+rect 121 418 239 434
 rect 21 249 37 283
 rect 71 249 87 283
 rect 37 106 71 122
 rect 37 17 71 72
-rect 121 110 155 419
-rect 205 418 239 419
+rect 121 110 155 418
 rect 189 249 205 283
 rect 239 249 255 283
 rect 121 60 155 76

@@ -113,7 +113,8 @@ instead.
      - medium
      - None to the row. Long L goes only to devices of the sleep path, and a
        fourth site shows as an unmet area row.
-     - jorel check-area; ``plan:study:glb``
+     - ``test_long_pull_ups_need_a_fourth_site`` (pull-ups at scale 1.2 make
+       jorel_clamp1_1 4 sites wide); jorel check-area; ``plan:study:glb``
 
 2. Second reading
 =================

@@ -83,9 +83,9 @@ MACRO jorel_clamp0_1
     LAYER li1 ;
       RECT 0.000 -0.085 1.380 0.085 ;
       RECT 0.855 0.085 1.025 0.610 ;
-      RECT 0.435 0.300 0.605 2.245 ;
+      RECT 0.435 0.300 0.605 2.250 ;
       RECT 0.855 2.110 1.025 2.635 ;
-      RECT 0.435 2.245 0.685 2.420 ;
+      RECT 0.435 2.250 0.685 2.420 ;
       RECT 0.515 2.420 0.685 4.195 ;
       RECT 0.000 2.635 0.345 2.805 ;
       RECT 0.855 2.635 1.380 2.805 ;

@@ -78,11 +78,11 @@ MACRO jorel_clamp1_1
       RECT 0.000 -0.085 1.380 0.085 ;
       RECT 0.185 0.085 0.355 0.610 ;
       RECT 1.025 0.085 1.195 0.610 ;
-      RECT 0.605 0.300 0.775 2.095 ;
-      RECT 1.025 2.090 1.195 2.245 ;
-      RECT 0.605 2.095 1.025 2.265 ;
+      RECT 0.605 0.300 0.775 2.090 ;
+      RECT 0.605 2.090 1.195 2.250 ;
       RECT 0.185 2.110 0.355 2.635 ;
-      RECT 1.025 2.245 1.205 2.420 ;
+      RECT 0.605 2.250 1.205 2.260 ;
+      RECT 1.025 2.260 1.205 2.420 ;
       RECT 1.035 2.420 1.205 4.195 ;
       RECT 0.000 2.635 0.865 2.805 ;
       RECT 0.695 2.805 0.865 3.960 ;

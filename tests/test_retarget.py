@@ -158,3 +158,11 @@ def test_two_builds_are_byte_equal(capsys, tmp_path):
     assert names == sorted(path.relative_to(second) for path in second.rglob("*") if path.is_file())
     for name in names:
         assert filecmp.cmp(first / name, second / name, shallow=False), f"{name} differs between builds"
+
+
+def test_long_pull_ups_need_a_fourth_site():
+    # two 0.18 um gates around a shared contact need L1 + L2 + 1.06 um, past a 3-site band
+    result = build.retarget(table.lookup(CELL), source.device_table(CELL), {"pull-up": 1.2})
+    assert result.drawing.width == 1840
+    shorter = build.retarget(table.lookup(CELL), source.device_table(CELL), {"output": 1.4})
+    assert shorter.drawing.width == 1380

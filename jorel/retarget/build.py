@@ -4,9 +4,9 @@
 
 import copy
 import itertools
+from dataclasses import dataclass
 
 import numpy as np
-from dataclasses import dataclass
 
 from . import classes, place, route, rules
 from .draw import draw_row
@@ -33,25 +33,31 @@ def devices_of(cell_table, rows, glb):
 
 def retarget(cell_table, rows, glb=None):
     devices, scales = devices_of(cell_table, rows, glb or {})
-    options = []
-    for rank, (rows_placed, width) in enumerate(place.candidates(devices, set(cell_table.ports))):
-        for missing, centring, shifts in _shift_options(rows_placed, width):
-            options.append(((missing, rank, centring), rows_placed, width, shifts))
-    options.sort(key=lambda option: option[0])
+    candidates = place.candidates(devices, set(cell_table.ports))
 
-    # li1 alone first, as the kit's cells are wired; met1 only where that fails
+    # the narrowest cell first, on li1 alone as the kit's cells are wired, then
+    # with met1 crossings, then a site wider
     attempts = 0
-    for metal1 in (False, True):
-        for _, rows_placed, width, shifts in options[:MAX_PLACEMENTS]:
-            moved = [place.shifted(row, dx / 1000) for row, dx in zip(rows_placed, shifts)]
-            result, tried = _route_placement(cell_table, moved, width, metal1)
-            attempts += tried
-            if result is not None:
-                return Result(result, devices, scales, moved)
-    raise RetargetError(f"{cell_table.name}: no routing found in {attempts} attempts")
+    for extra in range(EXTRA_SITES + 1):
+        options = []
+        for rank, candidate in enumerate(candidates):
+            rows_placed, width = place.widened(*candidate, extra)
+            for missing, centring, shifts in _shift_options(rows_placed, width):
+                options.append(((missing, rank, centring), rows_placed, width, shifts))
+        options.sort(key=lambda option: option[0])
+        for metal1 in (False, True):
+            for _, rows_placed, width, shifts in options[:MAX_PLACEMENTS]:
+                moved = [place.shifted(row, dx / 1000) for row, dx in zip(rows_placed, shifts)]
+                result, tried = _route_placement(cell_table, moved, width, metal1)
+                attempts += tried
+                if result is not None:
+                    return Result(result, devices, scales, moved)
+    raise RetargetError(f"{cell_table.name}: no routing found in {attempts} attempts, "
+                        f"up to {EXTRA_SITES} sites past the narrowest")
 
 
 MAX_PLACEMENTS = 10
+EXTRA_SITES    = 2
 
 
 def _route_placement(cell_table, rows_placed, width, metal1, limit=4):

@@ -185,7 +185,8 @@ def columns(row, needs):
         for band in ("n", "p"):
             gate = slot[band]
             if gate is not None:
-                gate.x = snap(lower + length / 2)
+                # gates of a slot share their left edge, so every edge stays on the 5 nm grid
+                gate.x = lower + gate.device.l / 2
                 last[band] = (gate, snap(gate.x + gate.half))
         lefts.append(lower)
         previous_slot = snap(lower + length)
@@ -237,7 +238,7 @@ def shift(row, dx):
     for slot in row.slots:
         for band in ("n", "p"):
             if slot[band] is not None:
-                slot[band].x = snap(slot[band].x + dx)
+                slot[band].x = slot[band].x + dx
     for regions in row.regions.values():
         for region in regions:
             region.x0, region.x1 = snap(region.x0 + dx), snap(region.x1 + dx)
@@ -283,6 +284,11 @@ def candidates(devices, ports, keep=12):
     found.sort(key=lambda item: item[0])
     narrowest = found[0][0][0]
     return [(rows, width) for key, rows, width in found if key[0] == narrowest][:keep]
+
+
+def widened(rows, width, sites):
+    """The same rows in a cell a number of sites wider."""
+    return rows, snap(width + sites * SITE)
 
 
 def offsets(row, width):

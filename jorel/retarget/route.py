@@ -4,7 +4,7 @@
 
 import heapq
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 import klayout.db as db
@@ -18,6 +18,7 @@ from .table import RetargetError
 STEP      = 10
 TURN      = 20
 VIA_COST  = 150
+CORRIDOR_COST = 10000
 M1_FACTOR = 2
 
 MAX_EXPANDED = 200000
@@ -90,6 +91,7 @@ def contact_candidates(row, devices, width, corridors=()):
     found = []
     for net, kind, gate_columns, preferred in wanted:
         centre = (gate_columns[0][1].x0 + gate_columns[0][1].x1) // 2
+        centre -= centre % 5
         options = []
         for dx in (0, -60, 60, -120, 120, -210, 210, -250, 250, -300, 300):
             for y in ys:
@@ -97,8 +99,7 @@ def contact_candidates(row, devices, width, corridors=()):
                 option = _contact(net, row.index, kind, gate_columns, centre + dx, y, cost)
                 blocked = sum(1 for corridor_net, x0, x1 in corridors if corridor_net != net
                               and option.pad.x1 + nm(rules.LI_SPACE) > x0 and option.pad.x0 - nm(rules.LI_SPACE) < x1)
-                option = Contact(*[getattr(option, name) for name in ("net", "row", "x", "y", "kind", "poly", "licon", "pad")],
-                                 cost + 10000 * blocked)
+                option = replace(option, cost=cost + CORRIDOR_COST * blocked)
                 if _inside(option, width):
                     options.append(option)
         options.sort(key=lambda option: (option.cost, option.x, option.y))
@@ -260,15 +261,22 @@ def middle_rail(drawing):
 class Router:
     """A* on a 10 nm grid over li1 and met1, with obstacles grown by spacing and half width."""
 
-    def __init__(self, drawing, nets, metal1=True):
+    def __init__(self, drawing, nets, metal1=True, terminals=()):
         self.metal1 = metal1
         self.drawing = drawing
         self.nets = list(nets)
         self.ids = {net: index for index, net in enumerate(self.nets)}
         width = drawing.width
         edge = nm(rules.LI_EDGE) + nm(rules.LI_WIDTH) // 2
-        self.xs = np.arange(edge, width - edge + 1, STEP)
-        self.ys = np.arange(0, HEIGHT + 1, STEP)
+
+        # the grid also holds the centre lines of the terminals, which may lie off the 10 nm steps
+        half = nm(rules.LI_WIDTH) // 2
+        xs, ys = set(range(edge, width - edge + 1, STEP)), set(range(0, HEIGHT + 1, STEP))
+        for box in terminals:
+            xs.update(value for value in (box.x0 + half, box.x1 - half, (box.x0 + box.x1) // 2) if edge <= value <= width - edge)
+            ys.update(value for value in (box.y0 + half, box.y1 - half, (box.y0 + box.y1) // 2) if 0 <= value <= HEIGHT)
+        self.xs = np.array(sorted(xs))
+        self.ys = np.array(sorted(ys))
         shape = (len(self.xs), len(self.ys))
         self.grid = {LI: np.full(shape, FREE, np.int16), M1: np.full(shape, FREE, np.int16)}
         self.pads = np.full(shape, FREE, np.int16)
@@ -438,7 +446,8 @@ def route(drawing, terminals, order, metal1=True):
     by_net = {}
     for terminal in terminals:
         by_net.setdefault(terminal.net, []).append(terminal.box)
-    router = Router(drawing, sorted({shape.net for shape in drawing.shapes if shape.net} | set(by_net)), metal1)
+    router = Router(drawing, sorted({shape.net for shape in drawing.shapes if shape.net} | set(by_net)), metal1,
+                    [box for boxes in by_net.values() for box in boxes])
     for net in order:
         boxes = by_net.get(net, [])
         if len(boxes) < 2:
