@@ -5,14 +5,17 @@
 import tempfile
 from dataclasses import replace
 from pathlib import Path
+from typing import NamedTuple
 
 from .. import source as sources
+from ..source import tables
 from ..views import cdl, gds, lef, mag, report, verilog
 from ..views.files import replace_atomically
 from . import build, classes
 from .table import RetargetError, lookup
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT   = Path(__file__).resolve().parents[2]
+TABLES = ROOT / "sources"
 
 
 def folders(out=None):
@@ -25,20 +28,69 @@ def folders(out=None):
     return {name: out / name for name in ("gds", "cells", "lef", "cdl", "verilog", "report")}
 
 
-def read_source(cell, path):
-    if path != "pdkmaster":
-        raise RetargetError(f"{cell}: --source {path} is not available; the fallback path is not built")
+# -----------------------------------------------------------------------------
+# Source
+# -----------------------------------------------------------------------------
+
+class Source(NamedTuple):
+    rows:   list
+    path:   str
+    reason: str
+
+
+def read_source(cell, path=None, log=None):
+    """Device rows by the PDKMaster path, or from the source table; path None may fall back."""
+    if path == "fallback":
+        try:
+            return Source(_table_rows(cell), "fallback", "requested with --source fallback")
+        except tables.TableError as refusal:
+            raise RetargetError(f"{cell}: source table refused: {refusal}") from None
+    if path not in (None, "pdkmaster"):
+        raise RetargetError(f"{cell}: no source path {path}")
+
     try:
-        return sources.device_table(cell), "pdkmaster", ""
+        return Source(sources.device_table(cell), "pdkmaster", "")
     except Exception as error:
-        raise RetargetError(f"{cell}: source cell failed to build: {error}") from error
+        failure = _failure(cell, error)
+        if path == "pdkmaster":
+            raise RetargetError(failure) from error
+
+    try:
+        rows = _table_rows(cell)
+    except tables.TableError as refusal:
+        raise RetargetError(f"{failure}, and its source table is refused: {refusal}") from None
+    if log is not None:
+        log(f"{failure}, so it is built from its source table by the fallback path")
+    return Source(rows, "fallback", failure)
 
 
-def retarget(cell, glb_text="", path="pdkmaster", out=None):
-    """Every view of one cell; nothing is written unless all steps pass."""
+def _table_rows(cell):
+    try:
+        return tables.read(cell, TABLES)
+    except ValueError as error:
+        raise tables.TableError(str(error)) from None
+
+
+def _failure(cell, error):
+    # Source errors mostly name the cell already; a bare import error does not.
+    text = " ".join(str(error).split())
+    if text.startswith(f"{cell}: "):
+        return text
+    if isinstance(error, ImportError):
+        return f"{cell}: source module failed to import: {text}"
+    return f"{cell}: source cell failed to build: {text}"
+
+
+# -----------------------------------------------------------------------------
+# Views
+# -----------------------------------------------------------------------------
+
+def retarget(cell, glb_text="", path=None, out=None, log=None):
+    """Every view of one cell and the source it came from; nothing is written unless all steps pass."""
     cell_table = lookup(cell)
     scales = classes.parse_glb(glb_text)
-    rows, path_used, reason = read_source(cell, path)
+    source = read_source(cell, path, log)
+    rows, path_used, reason = source
     result = build.retarget(cell_table, rows, scales)
     circuit = _circuit(cell_table, rows, scales)
     where = folders(out)
@@ -59,7 +111,7 @@ def retarget(cell, glb_text="", path="pdkmaster", out=None):
             data = (scratch / f"{cell}.{suffix}").read_bytes()
             replace_atomically(target, lambda temporary, data=data: temporary.write_bytes(data))
         lef.write_site(where["lef"] / "jorel_site.lef")
-    return result, where
+    return result, where, source
 
 
 def _circuit(cell_table, rows, scales):

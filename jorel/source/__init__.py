@@ -4,12 +4,10 @@
 
 import hashlib
 import importlib
-import importlib.util
 from collections.abc import Mapping
 from pathlib import Path
 
-from . import common
-from .common import SourceError
+FOLDER = Path(__file__).resolve().parent
 
 # -----------------------------------------------------------------------------
 # Registry
@@ -18,7 +16,21 @@ from .common import SourceError
 MODULES = {
     "jorel_clamp0_1": "clamp0_1",
     "jorel_clamp1_1": "clamp1_1",
+    "jorel_lsbuf_lh_cmls_1": "lsbuf_lh_cmls_1",
+    "jorel_lsbuf_lh_en_1": "lsbuf_lh_en_1",
 }
+
+
+class SourceError(RuntimeError):
+    """Raised when a source cell cannot be built or read back."""
+
+
+def __getattr__(name):
+    # common imports PDKMaster, so it is loaded on first use only. The
+    # fallback path reads this package without ever touching it.
+    if name == "common":
+        return importlib.import_module(f"{__name__}.common")
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 
 class _Sources(Mapping):
@@ -64,16 +76,22 @@ def build(cell):
 
 
 def device_table(cell):
+    from . import common
+
     circuit, layout = build(cell)
     return common.device_table(cell, circuit, layout)
 
 
 def spice_netlist(cell):
+    from . import common
+
     circuit, _ = build(cell)
     return common.spice_netlist(cell, circuit)
 
 
 def gds_layout(cell):
+    from . import common
+
     _, layout = build(cell)
     return common.gds_layout(cell, layout)
 
@@ -86,9 +104,19 @@ def write_gds(cell, path):
 # Stamp
 # -----------------------------------------------------------------------------
 
-def source_hash(cell):
+def source_files(cell):
+    """The files a device table depends on, in hashing order."""
     if cell not in MODULES:
-        raise SourceError(f"{cell}: no such source cell")
-    spec = importlib.util.find_spec(f"{__name__}.{MODULES[cell]}")
-    text = Path(spec.origin).read_text(encoding="utf-8")
-    return hashlib.sha256(text.encode("utf-8")).hexdigest()
+        raise ValueError(f"{cell}: no such source cell")
+    return [FOLDER / "__init__.py", FOLDER / "common.py", FOLDER / f"{MODULES[cell]}.py"]
+
+
+def source_hash(cell):
+    # The files are read as bytes, never imported, so the hash can be taken
+    # when PDKMaster does not load. The digest equals that of sha256sum's
+    # listing of the three files, run in jorel/source/.
+    listing = "".join(
+        f"{hashlib.sha256(path.read_bytes()).hexdigest()}  {path.name}\n"
+        for path in source_files(cell)
+    )
+    return hashlib.sha256(listing.encode("utf-8")).hexdigest()
