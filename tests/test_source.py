@@ -41,11 +41,44 @@ EXPECTED = {
         ("p", "ISO", "X_N_PU", "VPWR",   "pfet_01v8"),
         ("p", "X_N", "X",      "VPWR",   "pfet_01v8"),
     ),
+    "jorel_lsbuf_lh_cmls_1": (
+        ("n", "A",   "A_N",    "VGND",   "nfet_01v8"),
+        ("n", "A",   "X_N",    "VGND",   "nfet_01v8"),
+        ("n", "X_N", "A_H",    "VGND",   "nfet_01v8"),
+        ("n", "A_N", "A_H",    "VGND",   "nfet_01v8"),
+        ("n", "X_N", "X",      "VGND",   "nfet_01v8"),
+        ("p", "A",   "A_N",    "VDDL",   "pfet_01v8"),
+        ("p", "A",   "X_N",    "X_N_PU", "pfet_01v8"),
+        ("p", "A_H", "X_N_PU", "VPWR",   "pfet_01v8"),
+        ("p", "X_N", "A_H_PU", "VPWR",   "pfet_01v8"),
+        ("p", "A_N", "A_H",    "A_H_PU", "pfet_01v8"),
+        ("p", "X_N", "X",      "VPWR",   "pfet_01v8"),
+    ),
+    "jorel_lsbuf_lh_en_1": (
+        ("n", "A",     "A_N",    "VGND",   "nfet_01v8"),
+        ("n", "A",     "X_N",    "VGND",   "nfet_01v8"),
+        ("n", "X_N",   "A_H",    "VGND",   "nfet_01v8"),
+        ("n", "A_N",   "A_H",    "VGND",   "nfet_01v8"),
+        ("n", "ISO",   "X",      "VGND",   "nfet_01v8"),
+        ("n", "X_N",   "X",      "VGND",   "nfet_01v8"),
+        ("p", "A",     "A_N",    "VDDL",   "pfet_01v8"),
+        ("p", "A",     "X_N",    "X_N_PU", "pfet_01v8"),
+        ("p", "A_H",   "X_N_PU", "VPWR",   "pfet_01v8"),
+        ("p", "X_N",   "A_H_PU", "VPWR",   "pfet_01v8"),
+        ("p", "A_N",   "A_H",    "A_H_PU", "pfet_01v8"),
+        ("p", "ISO",   "X_PU",   "VPWR",   "pfet_01v8"),
+        ("p", "X_N",   "X",      "X_PU",   "pfet_01v8"),
+    ),
 }
 
 CELLS = sorted(EXPECTED)
 
-PINS = {"A", "ISO", "X", "vdd", "vss"}
+PINS = {
+    "jorel_clamp0_1":         {"A", "ISO", "X", "vdd", "vss"},
+    "jorel_clamp1_1":         {"A", "ISO", "X", "vdd", "vss"},
+    "jorel_lsbuf_lh_cmls_1":  {"A", "X", "vdd", "vss", "vddl"},
+    "jorel_lsbuf_lh_en_1":    {"A", "ISO", "X", "vdd", "vss", "vddl"},
+}
 
 FIELDS = {"name", "model", "w", "l", "d", "g", "s", "b", "band", "column", "x"}
 
@@ -82,7 +115,7 @@ def test_nets(cell):
     circuit, _ = source.build(cell)
     external = {net.name for net in circuit.nets if net.external}
     internal = {net.name for net in circuit.nets if not net.external}
-    assert external == PINS
+    assert external == PINS[cell]
     assert internal == set(source.SOURCES[cell].INTERNAL_NETS)
 
 
@@ -102,8 +135,12 @@ def test_failed_build_is_named(monkeypatch):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_source_hash(cell):
-    text = Path(source.SOURCES[cell].__file__).read_text(encoding="utf-8")
-    assert source.source_hash(cell) == hashlib.sha256(text.encode("utf-8")).hexdigest()
+    # the digest of a sha256sum listing of the cell's module and the shared files
+    files = source.source_files(cell)
+    assert Path(source.SOURCES[cell].__file__).resolve() in files
+    assert {path.name for path in files} >= {"__init__.py", "common.py"}
+    listing = "".join(f"{hashlib.sha256(path.read_bytes()).hexdigest()}  {path.name}\n" for path in files)
+    assert source.source_hash(cell) == hashlib.sha256(listing.encode()).hexdigest()
 
 
 # -----------------------------------------------------------------------------

@@ -6,7 +6,11 @@ from collections import deque
 from functools import cache
 
 import klayout.db as kdb
+from c4m.flexcell import activecolumnscell as _acc
 from pdkmaster.io.klayout import export2db
+from pdkmaster.technology import geometry as _geo
+
+from . import SourceError
 
 # -----------------------------------------------------------------------------
 # Names
@@ -68,10 +72,6 @@ PROBE_WIDTH      = 0.005
 MATCH_TOLERANCE  = 0.0015
 
 
-class SourceError(RuntimeError):
-    """Raised when a source cell cannot be built or read back."""
-
-
 # -----------------------------------------------------------------------------
 # Factory
 # -----------------------------------------------------------------------------
@@ -96,6 +96,289 @@ def build_cell(name, cell_class):
 
 def table_net(name):
     return SUPPLY_NAMES.get(name, name)
+
+
+# -----------------------------------------------------------------------------
+# Drawn cells (um)
+# -----------------------------------------------------------------------------
+
+# Layer names follow the canvas, where metal1 is li and metal2 is met1.
+
+# gate to gate, one placement grid step
+PITCH        = 0.76
+
+# Poly contacts of n and shared gates sit on the low row, those of p gates on
+# the high row. The high row keeps the 0.11 space of a poly contact to the p
+# implant, which starts at 2.70.
+LOW_ROW      = 1.90
+HIGH_ROW     = 2.45
+
+# span that every pin covers at least
+PIN_BOTTOM   = 1.90
+PIN_TOP      = 3.95
+
+
+class DrawnCell(_acc.ActiveColumnsCellFrame):
+    # ActiveColumnsCell routes in poly and metal1 only, which is too little for
+    # the latch nets that run to far columns in one row. The devices are placed
+    # and wired directly on its canvas frame instead, with metal2 tracks, from
+    # the floorplan of the cell module in plan.
+
+    plan = None
+
+    def __init__(self, *, name, fab):
+        super().__init__(name=name, fab=fab)
+
+        self.terminals = {}
+        self.gate_poly = {}
+        self.build_circuit()
+        self.draw_diffusion()
+        self.draw_gates()
+        self.draw_routing()
+        self.set_width(width=PITCH*len(self.plan.N_DIFFUSIONS))
+
+    # -------------------------------------------------------------------------
+    # Circuit
+    # -------------------------------------------------------------------------
+
+    def build_circuit(self):
+        canvas = self.canvas
+        circuit = self.circuit
+
+        self.nets = {"vdd": self.vdd, "vss": self.vss}
+        for name in self.plan.EXTERNAL_NETS:
+            self.nets[name] = circuit.new_net(name=name, external=True)
+        for name in self.plan.INTERNAL_NETS:
+            self.nets[name] = circuit.new_net(name=name, external=False)
+
+        self.bands = {
+            "n": (canvas.nmos, canvas._nmos_min_w, self.plan.N_DIFFUSIONS, self.plan.N_GATES),
+            "p": (canvas.pmos, canvas._pmos_min_w, self.plan.P_DIFFUSIONS, self.plan.P_GATES),
+        }
+        places = {}
+        drawn = []
+        for band, (_, _, diffusions, gates) in self.bands.items():
+            for column, name in enumerate(gates):
+                if name is not None:
+                    places[name] = (band, diffusions[column], diffusions[column + 1])
+                    drawn.append(name)
+        if sorted(drawn) != sorted(self.plan.DEVICES):
+            raise SourceError(f"{self.plan.NAME}: floorplan does not hold every device once")
+
+        # Source and drain are connected as drawn, left to right.
+        self.devices = {}
+        for name, (drain, gate, source) in self.plan.DEVICES.items():
+            band, left, right = places[name]
+            if {left, right} != {drain, source}:
+                raise SourceError(f"{self.plan.NAME}: {name} is drawn between {left} and {right}")
+            mos, width, _, _ = self.bands[band]
+            instance = circuit.instantiate(mos, name=name, l=canvas.l, w=width)
+            bulk = self.vss if band == "n" else self.vdd
+            self.nets[gate].childports += instance.ports["gate"]
+            self.nets[left].childports += instance.ports["sourcedrain1"]
+            self.nets[right].childports += instance.ports["sourcedrain2"]
+            bulk.childports += instance.ports["bulk"]
+            self.devices[name] = instance
+
+    # -------------------------------------------------------------------------
+    # Diffusion
+    # -------------------------------------------------------------------------
+
+    def band_style(self, band):
+        canvas = self.canvas
+        if band == "n":
+            return {
+                "implant":            canvas._nimplant,
+                "implant_enclosure":  canvas._min_nsd_enc,
+                "well":               canvas._pwell,
+                "well_net":           self.pwell_net,
+            }
+        return {
+            "implant":            canvas._pimplant,
+            "implant_enclosure":  canvas._min_psd_enc,
+            "well":               canvas._nwell,
+            "well_net":           self.nwell_net,
+        }
+
+    def active_span(self, band):
+        canvas = self.canvas
+        if band == "n":
+            bottom = self.ac_canvas._nact_bottom
+            return bottom, bottom + canvas._nmos_min_w
+        top = self.ac_canvas._pact_top
+        return top - canvas._pmos_min_w, top
+
+    def contact_edges(self, band, name):
+        # Signal contacts keep the rail space, supply contacts merge into
+        # their rail.
+        canvas = self.canvas
+        vss_top = canvas._m1_vssrail_width
+        vdd_bottom = canvas._cell_height - canvas._m1_vddrail_width
+        if name == "vss":
+            return {"top_top": vss_top}
+        if name == "vdd":
+            return {"top_bottom": vdd_bottom}
+        if band == "n":
+            return {"top_bottom": vss_top + canvas._min_m1vssrail_space}
+        return {"top_top": vdd_bottom - canvas._min_m1vddrail_space}
+
+    def add_terminal(self, name, x, layout):
+        box = layout.bounds(mask=self.canvas._metal1.mask)
+        self.terminals.setdefault(name, []).append((x, box))
+
+    def draw_diffusion(self):
+        canvas = self.canvas
+        layouter = self.layouter
+        active = canvas._active
+        contact = canvas._contact
+        half_contact = 0.5*self.ac_canvas._actcont_width
+        half_gate = 0.5*canvas.l
+
+        for band, (_, _, diffusions, gates) in self.bands.items():
+            style = self.band_style(band)
+            bottom, top = self.active_span(band)
+
+            # transistors
+            for column, name in enumerate(gates):
+                if name is None:
+                    continue
+                instance = self.devices[name]
+                box = layouter.inst_layout(inst=instance).bounds(mask=active.mask)
+                placed = layouter.place(
+                    instance, x=PITCH*(column + 1), y=bottom - box.bottom,
+                )
+                self.gate_poly[name] = placed.bounds(mask=canvas._poly.mask)
+
+            # source and drain regions
+            for column, name in enumerate(diffusions):
+                x = PITCH*(column + 0.5)
+
+                left = x - half_contact
+                if column > 0:
+                    if gates[column - 1] is not None:
+                        left = x - 0.5*PITCH + half_gate
+                    elif diffusions[column - 1] == name:
+                        left = x - PITCH
+                right = x + half_contact
+                if column < len(gates):
+                    if gates[column] is not None:
+                        right = x + 0.5*PITCH - half_gate
+                    elif diffusions[column + 1] == name:
+                        right = x + PITCH
+                layouter.add_wire(
+                    net=self.nets[name], wire=active, shape=_geo.Rect(
+                        left=left, bottom=bottom, right=right, top=top,
+                    ), **style,
+                )
+
+                if name in self.plan.SERIES_NETS:
+                    continue
+                supply = name in ("vss", "vdd")
+                layout = layouter.add_wire(
+                    net=self.nets[name], wire=contact, x=x, y=0.0,
+                    well_net=style["well_net"],
+                    bottom=active, bottom_implant=style["implant"],
+                    bottom_implant_enclosure=style["implant_enclosure"],
+                    bottom_well=style["well"], bottom_enclosure="tall",
+                    bottom_bottom=bottom, bottom_top=top,
+                    top_enclosure="wide" if supply else "tall",
+                    **self.contact_edges(band, name),
+                )
+                if not supply:
+                    self.add_terminal(name, x, layout)
+
+    # -------------------------------------------------------------------------
+    # Gates
+    # -------------------------------------------------------------------------
+
+    def draw_gates(self):
+        canvas = self.canvas
+        layouter = self.layouter
+        poly = canvas._poly
+        contact = canvas._contact
+
+        for column, (n_name, p_name) in enumerate(zip(self.plan.N_GATES, self.plan.P_GATES)):
+            x = PITCH*(column + 1)
+            n_gate = None if n_name is None else self.plan.DEVICES[n_name][1]
+            p_gate = None if p_name is None else self.plan.DEVICES[p_name][1]
+
+            # gate net, row, and the devices the poly reaches
+            if n_gate is not None and n_gate == p_gate:
+                pads = [(n_gate, LOW_ROW, (n_name, p_name))]
+            else:
+                pads = []
+                if n_gate is not None:
+                    pads.append((n_gate, LOW_ROW, (n_name,)))
+                if p_gate is not None:
+                    pads.append((p_gate, HIGH_ROW, (p_name,)))
+
+            for gate, y, names in pads:
+                net = self.nets[gate]
+                layout = layouter.add_wire(
+                    net=net, wire=contact, x=x, y=y, bottom=poly,
+                    bottom_enclosure="tall", top_enclosure="tall",
+                )
+                self.add_terminal(gate, x, layout)
+
+                boxes = [self.gate_poly[name] for name in names]
+                layouter.add_wire(net=net, wire=poly, shape=_geo.Rect(
+                    left=x - 0.5*canvas.l,
+                    bottom=min(y, *(box.top for box in boxes)),
+                    right=x + 0.5*canvas.l,
+                    top=max(y, *(box.bottom for box in boxes)),
+                ))
+
+    # -------------------------------------------------------------------------
+    # Routing
+    # -------------------------------------------------------------------------
+
+    def draw_routing(self):
+        canvas = self.canvas
+        layouter = self.layouter
+        metal1 = canvas._metal1
+        via1 = canvas._via1
+        metal2 = canvas._metal2
+        half_width = 0.5*self.ac_canvas._m1col_width
+
+        for name, terminals in self.terminals.items():
+            net = self.nets[name]
+            track = self.plan.TRACKS.get(name)
+
+            # one metal1 stub per column, down or up to the track
+            stubs = {}
+            for x, box in terminals:
+                low, high = stubs.get(x, (box.bottom, box.top))
+                stubs[x] = (min(low, box.bottom), max(high, box.top))
+            if track is not None:
+                for x, (low, high) in stubs.items():
+                    stubs[x] = (min(low, track - half_width), max(high, track + half_width))
+            elif len(stubs) > 1:
+                raise SourceError(f"{self.plan.NAME}: net {name} spans columns but has no track")
+
+            pin_x = None
+            if name in self.plan.PIN_COLUMNS:
+                pin_x = min(stubs) if self.plan.PIN_COLUMNS[name] == "first" else max(stubs)
+                low, high = stubs[pin_x]
+                stubs[pin_x] = (min(low, PIN_BOTTOM), max(high, PIN_TOP))
+
+            for x, (low, high) in stubs.items():
+                shape = _geo.Rect(
+                    left=x - half_width, bottom=low, right=x + half_width, top=high,
+                )
+                pin = canvas._metal1pin if x == pin_x else None
+                layouter.add_wire(net=net, wire=metal1, pin=pin, shape=shape)
+
+            if track is None:
+                continue
+            for x in stubs:
+                pad = layouter.add_wire(
+                    net=net, wire=via1, x=x, y=track,
+                    bottom_enclosure="tall", top_enclosure="wide",
+                ).bounds(mask=metal2.mask)
+            layouter.add_wire(net=net, wire=metal2, shape=_geo.Rect(
+                left=min(stubs) - 0.5*pad.width, bottom=pad.bottom,
+                right=max(stubs) + 0.5*pad.width, top=pad.top,
+            ))
 
 
 # -----------------------------------------------------------------------------

@@ -1,0 +1,84 @@
+# =============================================================================
+# lsbuf_lh_en_1.py           Source cell of the low-to-high shifter with enable
+# =============================================================================
+
+import sys
+
+from . import common
+
+NAME = "jorel_lsbuf_lh_en_1"
+
+# X = A & !ISO, with A swinging from vss to vddl and ISO from vss to vdd. The
+# shifter is that of jorel_lsbuf_lh_cmls_1, with a NOR2 of X_N and ISO in
+# place of its output inverter.
+INTERNAL_NETS = ("A_N", "X_N", "X_N_PU", "A_H", "A_H_PU", "X_PU")
+
+# -----------------------------------------------------------------------------
+# Circuit
+# -----------------------------------------------------------------------------
+
+# name                 drain     gate    source
+DEVICES = {
+    "A_lo_pmos":     ("A_N",    "A",    "vddl"),
+    "A_lo_nmos":     ("A_N",    "A",    "vss"),
+    "A_H_pmos":      ("X_N_PU", "A_H",  "vdd"),
+    "A_pmos":        ("X_N",    "A",    "X_N_PU"),
+    "A_nmos":        ("X_N",    "A",    "vss"),
+    "X_N_pmos":      ("A_H_PU", "X_N",  "vdd"),
+    "A_N_pmos":      ("A_H",    "A_N",  "A_H_PU"),
+    "A_N_nmos":      ("A_H",    "A_N",  "vss"),
+    "X_N_keep_nmos": ("A_H",    "X_N",  "vss"),
+    "ISO_out_pmos":  ("X_PU",   "ISO",  "vdd"),
+    "X_N_out_pmos":  ("X",      "X_N",  "X_PU"),
+    "X_N_out_nmos":  ("X",      "X_N",  "vss"),
+    "ISO_out_nmos":  ("X",      "ISO",  "vss"),
+}
+
+EXTERNAL_NETS = ("A", "ISO", "X", "vddl")
+
+# -----------------------------------------------------------------------------
+# Floorplan
+# -----------------------------------------------------------------------------
+
+# Diffusion nets left to right, with the gate between each pair. A missing
+# gate between two equal nets is a run of diffusion, otherwise a break.
+N_DIFFUSIONS = ("vss",  "A_N", "X_N", "vss",    "vss", "A_H",    "vss", "vss", "X",    "vss")
+P_DIFFUSIONS = ("vddl", "A_N", "X_N", "X_N_PU", "vdd", "A_H_PU", "A_H", "vdd", "X_PU", "X")
+
+N_GATES = (
+    "A_lo_nmos", None, "A_nmos", None,
+    "X_N_keep_nmos", "A_N_nmos", None, "ISO_out_nmos", "X_N_out_nmos",
+)
+P_GATES = (
+    "A_lo_pmos", None, "A_pmos", "A_H_pmos",
+    "X_N_pmos", "A_N_pmos", None, "ISO_out_pmos", "X_N_out_pmos",
+)
+
+# series nodes, drawn as bare diffusion
+SERIES_NETS = ("X_N_PU", "A_H_PU", "X_PU")
+
+# metal2 track of each net that crosses other columns
+TRACKS = {
+    "A":    2.95,
+    "A_H":  2.95,
+    "X":    2.95,
+    "A_N":  3.45,
+    "X_N":  3.95,
+}
+
+# pins sit on the leftmost column of the net, X on the rightmost
+PIN_COLUMNS = {
+    "vddl": "first",
+    "A":    "first",
+    "ISO":  "first",
+    "X":    "last",
+}
+
+
+class LevelShifter(common.DrawnCell):
+    plan = sys.modules[__name__]
+
+
+def build():
+    cell = common.build_cell(NAME, LevelShifter)
+    return cell.circuit, cell.layout
