@@ -80,6 +80,10 @@ def test_signal_li1_in_top_band_accepted(tmp_path):
     assert run_case(tmp_path, "signal_li1_in_top_band") == []
 
 
+def test_vddl_source_diffusion_in_band_accepted(tmp_path):
+    assert run_case(tmp_path, "vddl_diff_in_band") == []
+
+
 def test_gate_keeps_source_and_drain_apart(tmp_path):
     cell = cases.clean_cell("gate")
     diff = kdb.Region(cell.cell.begin_shapes_rec(cell.layout.layer(*LAYERS["diff"])))
@@ -107,6 +111,7 @@ FAULTY = [
     ("vddl_met1_in_band",      ["met1 VDDL in the VPWR rail band (y = 2.72)"]),
     ("vddl_left_side",         ["li1 VDDL touches the left cell side"]),
     ("vddl_right_side",        ["met1 VDDL touches the right cell side"]),
+    ("vddl_diff_left_side",    ["diff VDDL touches the left cell side"]),
     ("vddl_met3",              ["via2 VDDL", "met3 VDDL", "above met2"]),
     ("vddl_met2_bottom",       ["met2 VDDL in the VGND rail band (y = 0)"]),
     ("vgnd_shorted_to_signal", ["short between VGND and X",

@@ -137,10 +137,16 @@ def test_unknown_cell(capsys, seeded):
     assert snapshot(seeded) == before
 
 
-def test_unrequested_path_is_refused(capsys, seeded):
+def test_unrequested_path_is_refused(capsys, seeded, monkeypatch):
+    # The table still matches the sources, so only --source pdkmaster stops the fallback.
+    def build_broken():
+        raise RuntimeError("flexcell could not place a column")
+
+    monkeypatch.setattr(source.SOURCES[CELL], "build", build_broken)
     before = snapshot(seeded)
-    code, out, err = run(capsys, CELL, "--source", "fallback", "--out", str(seeded))
-    assert code != 0 and "fallback" in err
+    code, out, err = run(capsys, CELL, "--source", "pdkmaster", "--out", str(seeded))
+    assert code != 0
+    assert len(err.strip().splitlines()) == 1 and "could not place a column" in err
     assert snapshot(seeded) == before
 
 

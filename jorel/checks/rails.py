@@ -50,11 +50,15 @@ CONNECTIONS = (
     ("via4",  "met4", "met5"),
 )
 
-LABELLED   = ("li1", "met1", "met2", "met3", "met4", "met5")
-LOW_LAYERS = ("diff", "poly", "licon", "li1", "mcon", "met1", "via", "met2")
-TRACED     = LOW_LAYERS + ("via2", "met3", "via3", "met4", "via4", "met5")
-RAIL_LAYER = "met1"
-ENTRY      = "met2"
+LABELLED    = ("li1", "met1", "met2", "met3", "met4", "met5")
+LOW_LAYERS  = ("diff", "poly", "licon", "li1", "mcon", "met1", "via", "met2")
+TRACED      = LOW_LAYERS + ("via2", "met3", "via3", "met4", "via4", "met5")
+RAIL_LAYER  = "met1"
+ENTRY       = "met2"
+
+# The source diffusion of a VDDL-fed pfet lies in the p band, which reaches
+# into the VPWR rail band, so only the wiring layers are held out of the bands.
+BAND_LAYERS = ("li1", "mcon", "met1", "via", "met2")
 
 
 def layer_spec(name):
@@ -380,7 +384,7 @@ def low_supply_faults(nets, frame):
 
             # The entry bar must cross the middle rail, one layer above it.
             for centre, owner, band in bands:
-                if layer == ENTRY and centre == middle:
+                if layer not in BAND_LAYERS or (layer == ENTRY and centre == middle):
                     continue
                 reach = shapes.interacting(kdb.Region(band))
                 if not reach.is_empty():

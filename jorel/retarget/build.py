@@ -33,31 +33,62 @@ def devices_of(cell_table, rows, glb):
 
 def retarget(cell_table, rows, glb=None):
     devices, scales = devices_of(cell_table, rows, glb or {})
-    candidates = place.candidates(devices, set(cell_table.ports))
+    ports = set(cell_table.ports)
 
-    # the narrowest cell first, on li1 alone as the kit's cells are wired, then
-    # with met1 crossings, then a site wider
+    # Packed rows come first at each width, as the kit's cells are drawn.
+    # Spread rows give every gate contact room in a low channel, and
+    # corridors between their stages let li1 cross from row to row.
+    chosen = [cell_table.style] if cell_table.style else list(STYLES)
+    if any(style not in STYLES for style in chosen):
+        raise RetargetError(f"{cell_table.name}: row style '{cell_table.style}' is not one of {', '.join(STYLES)}")
+    kinds = [place.candidates(devices, ports, **STYLES[style]) for style in chosen]
+    first = min(_sites(width) for kind in kinds for _, width, _ in kind)
+    first = max(first, cell_table.sites)
+
+    # The narrowest cell first, on li1 alone as the kit's cells are wired, then
+    # with met1 crossings, then a site wider. At each width the placements
+    # whose crossings find straight columns come first, each placement's best
+    # row shifts before its second best, and fewer crossings first.
     attempts = 0
-    for extra in range(EXTRA_SITES + 1):
+    for sites in range(first, first + EXTRA_SITES + 1):
         options = []
-        for rank, candidate in enumerate(candidates):
-            rows_placed, width = place.widened(*candidate, extra)
-            for missing, centring, shifts in _shift_options(rows_placed, width):
-                options.append(((missing, rank, centring), rows_placed, width, shifts))
+        for kind, candidates in enumerate(kinds):
+            for rank, (rows_placed, width, crossings) in enumerate(candidates):
+                if _sites(width) > sites:
+                    continue
+                rows_placed, width = place.widened(rows_placed, width, sites - _sites(width))
+                for order, (missing, centring, shifts) in enumerate(_shift_options(rows_placed, width)):
+                    options.append(((missing, order, crossings, kind, rank, centring), rows_placed, width, shifts))
         options.sort(key=lambda option: option[0])
+
+        # a placement whose gate contacts find no legal place is not counted
         for metal1 in (False, True):
-            for _, rows_placed, width, shifts in options[:MAX_PLACEMENTS]:
+            routed = 0
+            for _, rows_placed, width, shifts in options:
+                if routed >= MAX_PLACEMENTS:
+                    break
                 moved = [place.shifted(row, dx / 1000) for row, dx in zip(rows_placed, shifts)]
                 result, tried = _route_placement(cell_table, moved, width, metal1)
                 attempts += tried
+                routed += tried > 0
                 if result is not None:
                     return Result(result, devices, scales, moved)
     raise RetargetError(f"{cell_table.name}: no routing found in {attempts} attempts, "
-                        f"up to {EXTRA_SITES} sites past the narrowest")
+                        f"from {first} to {first + EXTRA_SITES} sites")
 
 
 MAX_PLACEMENTS = 10
 EXTRA_SITES    = 2
+
+STYLES = {
+    "packed":   {},
+    "spread":   {"pitch": rules.CONTACT_PITCH},
+    "corridor": {"pitch": rules.CONTACT_PITCH, "corridor": rules.CORRIDOR},
+}
+
+
+def _sites(width):
+    return round(width / place.SITE)
 
 
 def _route_placement(cell_table, rows_placed, width, metal1, limit=4):
@@ -67,29 +98,43 @@ def _route_placement(cell_table, rows_placed, width, metal1, limit=4):
     terminals = route.supply_strips(base, [t for found in placed for t in found.terminals])
     signal_nets = sorted({t.net for t in terminals} | {gate.device.g for row in rows_placed for slot in row.slots
                                                       for gate in slot.values() if gate is not None})
+    low_strips = [t for t in terminals if t.net == route.LOW]
+    if route.LOW in cell_table.supplies:
+        if not low_strips:
+            raise RetargetError(f"{cell_table.name}: VDDL reaches no diffusion")
+        if not route.entry(base, low_strips):
+            return None, 0
     try:
         per_row = [list(route.row_contact_sets(row, found, base.width, base, _corridors(found, terminals), limit=6))
                    for row, found in zip(rows_placed, placed)]
     except RetargetError:
-        return None, 1
+        return None, 0
+    if not all(per_row):
+        return None, 0
     attempts = 0
     for sets in itertools.product(*per_row):
         contacts = [contact for chosen in sets for contact in chosen]
-        for order in _orders(signal_nets, terminals, contacts):
+
+        # a net that fails is routed first on the next try
+        order, tried = _order(signal_nets, terminals, contacts), set()
+        while tuple(order) not in tried:
             attempts += 1
             if attempts > limit:
                 return None, attempts
+            tried.add(tuple(order))
             drawing = copy.deepcopy(base)
             route.draw_contacts(drawing, contacts)
             gate_terminals = [route.Terminal(c.net, _placed_pad(c), c.row, "", "gate") for c in contacts]
-            if not route.route(drawing, terminals + gate_terminals, order, metal1):
+            failed = route.route(drawing, terminals + gate_terminals, order, metal1)
+            if failed is not None:
+                order = [failed] + [net for net in order if net != failed]
                 continue
             route.fill_notches(drawing)
             try:
                 route.middle_rail(drawing)
                 route.draw_npc(drawing, contacts, placed)
             except RetargetError:
-                continue
+                break
             labels(drawing, cell_table, contacts, terminals)
             return drawing, attempts
     return None, max(attempts, 1)
@@ -153,15 +198,13 @@ def _placed_pad(contact):
     return in_row(contact.row, contact.pad)
 
 
-def _orders(nets, terminals, contacts):
+def _order(nets, terminals, contacts):
+    """Nets with more than one terminal, the most connected first; VDDL strips join at their bar."""
     count = {}
     for net in [t.net for t in terminals] + [c.net for c in contacts]:
         count[net] = count.get(net, 0) + 1
-    nets = [net for net in nets if count.get(net, 0) > 1]
-    first = sorted(nets, key=lambda net: (-count[net], net))
-    yield first
-    for order in itertools.islice(itertools.permutations(first), 1, 6):
-        yield list(order)
+    routed = (net for net in nets if count.get(net, 0) > 1 and net != route.LOW)
+    return sorted(routed, key=lambda net: (-count[net], net))
 
 
 # -----------------------------------------------------------------------------
@@ -179,6 +222,11 @@ def labels(drawing, cell_table, contacts, terminals):
     drawing.add("nwell.pin", centred(first, MIDDLE, size), "VPB")
     drawing.labels.append(Label("pwell.label", first, 0, "VNB"))
     drawing.add("pwell.pin", centred(first, 0, size), "VNB")
+
+    if route.LOW in cell_table.supplies:
+        bar = route.entry_bar(drawing.width)
+        drawing.labels.append(Label("met2.label", (bar.x0 + bar.x1) // 2, MIDDLE, route.LOW))
+        drawing.add("met2.pin", bar, route.LOW)
 
     for net in cell_table.inputs:
         pads = [in_row(c.row, c.pad) for c in contacts if c.net == net]

@@ -98,15 +98,16 @@ def classify(cell_table, rows):
     for number, members in enumerate(stages(rows)):
         nets = {net for row in members for net in (row["d"], row["s"])}
         for row in members:
-            key = (row["band"], row["g"])
-            if key in cell_table.overrides:
-                cls = cell_table.overrides[key]
+            if row["name"] in cell_table.overrides:
+                cls = cell_table.overrides[row["name"]]
             elif nets & outputs:
                 cls = "output"
-            elif "VDDL" in (row["d"], row["s"]):
+            elif "VDDL" in nets:
                 cls = "low-domain"
             else:
                 cls = "pull-up" if row["band"] == "p" else "pull-down"
+            if cls not in CLASSES:
+                raise RetargetError(f"{row['name']}: class {cls} of the cell table is not a device class")
             devices.append(Device(
                 name=row["name"], model=row["model"], w=row["w"], l=row["l"],
                 d=row["d"], g=row["g"], s=row["s"], b=row["b"], band=row["band"],
@@ -123,7 +124,7 @@ def retarget_sizes(cell_table, devices, scales):
     for device in devices:
         if device.model not in MODEL_MAP:
             raise RetargetError(f"{device.name}: model {device.model} has no target model")
-        widths = CLASS_WIDTHS[device.cls]
+        widths = cell_table.widths.get(device.cls, CLASS_WIDTHS[device.cls])
         if device.band not in widths:
             raise RetargetError(f"{device.name}: class {device.cls} has no {device.band}-band width")
         width = widths[device.band] * (cell_table.drive if device.cls == "output" else 1)

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from .. import template
 from . import rules
 from .geometry import Box, band_span, centred, in_row, nm
+from .table import RetargetError
 
 
 @dataclass
@@ -92,6 +93,13 @@ def _region(drawing, found, row_index, band, region):
         lowest = max(low, reach)
     if band == "p" and region.net not in ("VPWR",):
         highest = min(high, nm(2.72) - reach)
+
+    # VDDL li1 must end below the VPWR rail band. The strip reaches 20 nm past
+    # the limit given to the licon stack, so the limit sits 25 nm under it.
+    if region.net == template.LOW_SUPPLY:
+        highest = min(high, nm(2.72) - nm(template.RAIL_BAND) - 25)
+        if highest - low < size + 2 * nm(rules.LICON_DIFF_Y):
+            raise RetargetError(f"the VDDL diffusion at x {x0 / 1000:g} um has no room for a licon below the rail band")
     ys = stack(lowest, highest)
     for y in ys:
         drawing.add("licon", in_row(row_index, centred(centre, y, size)), region.net)

@@ -19,6 +19,7 @@ class Gate:
     device: object
     flip:   bool
     x:      float = 0.0
+    broken: bool = False    # its diffusion is not shared with the gate before
 
     @property
     def left(self):
@@ -51,6 +52,7 @@ class Row:
     slots:   list
     regions: dict = field(default_factory=dict)
     width:   float = 0.0
+    starts:  tuple = ()     # slot numbers where a stage after the first begins
 
     def gates(self, band):
         return [slot[band] for slot in self.slots if slot[band] is not None]
@@ -153,9 +155,15 @@ def contact_needs(devices, ports):
     return {net for net, count in terminals.items() if count > 2 or net in gates or net in ports}
 
 
-def columns(row, needs):
-    """Gate centres and source-drain regions of a row, from the left cell side."""
+def columns(row, needs, pitch=0.0, corridor=0.0):
+    """Gate centres and source-drain regions of a row, from the left cell side.
+
+    A pitch spreads the slots so that their gate contacts fit side by side in
+    a channel too low to stack them. A corridor breaks the diffusion between
+    stages, that far apart, so that an li1 wire can cross the row there.
+    """
     slots = row.slots
+    breaks = set(row.starts) if corridor else set()
     for band in ("n", "p"):
         gates = [slot[band] for slot in slots if slot[band] is not None]
         for gate in gates:
@@ -166,22 +174,31 @@ def columns(row, needs):
     lefts = []
     last = {"n": None, "p": None}
     previous_slot = None
-    for slot in slots:
+    previous_centre = None
+    pending = {"n": False, "p": False}
+    for number, slot in enumerate(slots):
         lower = 0.0
+        if number in breaks:
+            pending = {"n": True, "p": True}
         for band in ("n", "p"):
             gate = slot[band]
             if gate is None:
                 continue
+
+            # the first gate of each band after a stage boundary starts the break
+            gate.broken, pending[band] = pending[band], False
             before = last[band]
             if before is None:
                 need = rules.END_CONTACT if gate.left in needs else rules.END_BARE
                 lower = max(lower, rules.EDGE + need)
             else:
-                lower = max(lower, before[1] + _between(before[0], gate, needs))
+                lower = max(lower, before[1] + _between(before[0], gate, needs, corridor if gate.broken else 0.0))
+        length = max(slot[band].device.l for band in ("n", "p") if slot[band] is not None)
         if previous_slot is not None:
             lower = max(lower, previous_slot + rules.POLY_SPACE)
+        if previous_centre is not None and pitch:
+            lower = max(lower, previous_centre + pitch - length / 2)
         lower = snap(lower)
-        length = max(slot[band].device.l for band in ("n", "p") if slot[band] is not None)
         for band in ("n", "p"):
             gate = slot[band]
             if gate is not None:
@@ -190,6 +207,7 @@ def columns(row, needs):
                 last[band] = (gate, snap(gate.x + gate.half))
         lefts.append(lower)
         previous_slot = snap(lower + length)
+        previous_centre = lower + length / 2
 
     # source-drain regions
     right_end = 0.0
@@ -205,7 +223,7 @@ def columns(row, needs):
             else:
                 before = gates[index - 1]
                 bx1 = snap(before.x + before.half)
-                if before.right == gate.left:
+                if before.right == gate.left and not gate.broken:
                     regions.append(Region(band, bx1, gx0, gate.left, gate.left in needs,
                                           min(before.device.w, gate.device.w), before, gate))
                 else:
@@ -225,13 +243,13 @@ def columns(row, needs):
     return row
 
 
-def _between(before, gate, needs):
+def _between(before, gate, needs, corridor=0.0):
     """Least distance from one gate's right edge to the next gate's left edge in a band."""
-    if before.right == gate.left:
+    if before.right == gate.left and not corridor:
         return rules.SHARED_CONTACT if gate.left in needs else rules.SHARED_BARE
     left = rules.END_CONTACT if before.right in needs else rules.END_BARE
     right = rules.END_CONTACT if gate.left in needs else rules.END_BARE
-    return left + rules.DIFF_SPACE + right
+    return left + max(rules.DIFF_SPACE, corridor) + right
 
 
 def shift(row, dx):
@@ -248,11 +266,12 @@ def shift(row, dx):
 # Rows of the cell
 # -----------------------------------------------------------------------------
 
-def candidates(devices, ports, keep=12):
+def candidates(devices, ports, keep=12, pitch=0.0, corridor=0.0):
     """Ways to split the stages between the rows and to mirror them, narrowest first.
 
-    Each candidate is (rows, width in um), with every row drawn from the left
-    edge; offsets are chosen later, against the nets that cross between rows.
+    Each candidate is (rows, width in um, nets crossing between the rows), with
+    every row drawn from the left edge; offsets are chosen later, against the
+    crossing nets. A pitch spreads the gates of every row (see columns).
     """
     needs = contact_needs(devices, ports)
     by_stage = defaultdict(list)
@@ -272,8 +291,12 @@ def candidates(devices, ports, keep=12):
             for mirrors in itertools.product((False, True), repeat=len(chosen)):
                 parts = [mirrored(slots) if mirror else _copy(slots) for slots, mirror in zip(chosen, mirrors)]
                 shared = sum(_shares(a, b) for a, b in zip(parts, parts[1:]))
-                row = Row(index, [slot for part in parts for slot in part])
-                options.append((-shared, mirrors, columns(row, needs) if row.slots else row))
+                starts = tuple(itertools.accumulate(len(part) for part in parts[:-1]))
+                row = Row(index, [slot for part in parts for slot in part], starts=starts)
+                # corridors break the diffusion between stages, so every mirroring is kept
+                if corridor:
+                    shared = 0
+                options.append((-shared, mirrors, columns(row, needs, pitch, corridor) if row.slots else row))
             best_share = min(option[0] for option in options)
             per_row.append([option[2] for option in options if option[0] == best_share])
         for lower, upper in itertools.product(*per_row):
@@ -282,8 +305,12 @@ def candidates(devices, ports, keep=12):
             sites = max(1, math.ceil(widest / SITE - 1e-6))
             found.append(((sites, _crossings(rows), assignment, len(found)), rows, snap(sites * SITE)))
     found.sort(key=lambda item: item[0])
-    narrowest = found[0][0][0]
-    return [(rows, width) for key, rows, width in found if key[0] == narrowest][:keep]
+    kept, per_width = [], defaultdict(int)
+    for key, rows, width in found:
+        per_width[key[0]] += 1
+        if per_width[key[0]] <= keep:
+            kept.append((rows, width, key[1]))
+    return kept
 
 
 def widened(rows, width, sites):
@@ -303,12 +330,13 @@ def offsets(row, width):
 
 
 def _clone(row):
-    copied = Row(row.index, _copy(row.slots), {}, row.width)
+    copied = Row(row.index, _copy(row.slots), {}, row.width, row.starts)
     mapping = {}
     for old, new in zip(row.slots, copied.slots):
         for band in ("n", "p"):
             if old[band] is not None:
                 new[band].x = old[band].x
+                new[band].broken = old[band].broken
                 mapping[id(old[band])] = new[band]
     for band, regions in row.regions.items():
         copied.regions[band] = [Region(r.band, r.x0, r.x1, r.net, r.contacted, r.height,

@@ -23,6 +23,9 @@ M1_FACTOR = 2
 
 MAX_EXPANDED = 200000
 
+MAX_CONTACT_SETS   = 20000
+MAX_CONTACT_VISITS = 100000
+
 LI, M1 = 0, 1
 FREE, MANY, BARRED = -1, -2, -3
 
@@ -153,12 +156,30 @@ def row_contact_sets(row, devices, width, drawing, corridors=(), limit=400):
         raise RetargetError(f"row {row.index}: a gate contact has no legal place")
     candidates = [options[:60] for options in candidates]
     sets = []
-    for combination in itertools.product(*candidates):
-        if any(_clashes(a, b) for a, b in itertools.combinations(combination, 2)):
-            continue
-        sets.append((sum(option.cost for option in combination), combination))
-        if len(sets) >= 20000:
-            break
+
+    # Depth first in the order of itertools.product, cutting a branch at its
+    # first clash, so that rows with many contacts do not walk every product.
+    chosen, visits = [], 0
+
+    def extend(depth):
+        nonlocal visits
+        if depth == len(candidates):
+            sets.append((sum(option.cost for option in chosen), tuple(chosen)))
+            return len(sets) < MAX_CONTACT_SETS
+        for option in candidates[depth]:
+            visits += 1
+            if visits > MAX_CONTACT_VISITS:
+                return False
+            if any(_clashes(other, option) for other in chosen):
+                continue
+            chosen.append(option)
+            going = extend(depth + 1)
+            chosen.pop()
+            if not going:
+                return False
+        return True
+
+    extend(0)
     sets.sort(key=lambda item: item[0])
     for _, combination in sets[:limit]:
         yield list(combination)
@@ -242,6 +263,10 @@ def middle_rail(drawing):
             if carries:
                 raise RetargetError(f"the VPWR rail piece at x {x0 / 1000:g} to {x1 / 1000:g} um has no room for mcon")
             continue
+
+        # a piece that joins no strip and is under li1's least area is left out
+        if not carries and (x1 - x0) * (band.y1 - band.y0) < round(rules.LI_AREA * 1e6):
+            continue
         drawing.add("li1", piece, "VPWR")
         for centre in centres:
             drawing.add("mcon", centred(centre, MIDDLE, size), "VPWR")
@@ -252,6 +277,67 @@ def middle_rail(drawing):
         if not any(shape.box.touches(strip) and shape.box.y0 == band.y0 and shape.box.y1 == band.y1
                    for shape in drawing.on("li1", "VPWR")):
             raise RetargetError("a VPWR strip lost its rail to a crossing net")
+
+
+# -----------------------------------------------------------------------------
+# Low supply entry
+# -----------------------------------------------------------------------------
+
+LOW = template.LOW_SUPPLY
+
+
+def entry_bar(width):
+    """The VDDL pin: a met2 bar at its fixed distance from the left side, clear of the top and bottom."""
+    x, half = nm(template.VDDL_X), nm(template.VDDL_WIDTH) // 2
+    clear = nm(template.VDDL_CLEAR)
+    if x + half > width:
+        raise RetargetError(f"the VDDL bar at x {template.VDDL_X} um does not fit a cell {width / 1000:g} um wide")
+    return Box(x - half, clear, x + half, HEIGHT - clear)
+
+
+def _entry_heights(strip):
+    """Centres along a VDDL strip where an mcon fits and the met1 stays out of the rail bands, middle first."""
+    half_mcon, half_pad = nm(rules.MCON) // 2, nm(rules.VIA_PAD) // 2
+    band = nm(template.RAIL_BAND)
+    low, high = strip.box.y0 + half_mcon, strip.box.y1 - half_mcon
+    if strip.row == 0:
+        low, high = max(low, band + half_pad + 5), min(high, MIDDLE - band - half_pad - 5)
+    else:
+        low, high = max(low, MIDDLE + band + half_pad + 5), min(high, HEIGHT - band - half_pad - 5)
+    middle = (strip.box.y0 + strip.box.y1) // 2
+    ys = [y for y in range(low - low % 10 + 10, high + 1, 10)]
+    return sorted(ys, key=lambda y: (abs(y - middle), y))
+
+
+def entry(drawing, strips):
+    """Join each VDDL strip to the met2 bar: an mcon on the strip, a met1 jog and a via on the bar.
+
+    Returns False where a jog would come too near other met1.
+    """
+    if not strips:
+        raise RetargetError("VDDL has no diffusion strip to join to its bar")
+    bar = entry_bar(drawing.width)
+    x_bar = (bar.x0 + bar.x1) // 2
+    half_pad = nm(rules.VIA_PAD) // 2
+    shapes = []
+    for strip in strips:
+        x_strip = (strip.box.x0 + strip.box.x1) // 2
+        others = [shape.box for shape in drawing.on("met1") if shape.net != LOW]
+        for y in _entry_heights(strip):
+            jog = Box(min(x_strip, x_bar) - half_pad, y - half_pad, max(x_strip, x_bar) + half_pad, y + half_pad)
+            if jog.x0 < nm(rules.M1_EDGE) or jog.x1 > drawing.width - nm(rules.M1_EDGE):
+                continue
+            if any(box_gap(jog, other) < nm(rules.M1_SPACE) for other in others):
+                continue
+            shapes += [("mcon", centred(x_strip, y, nm(rules.MCON))), ("met1", jog),
+                       ("via", centred(x_bar, y, nm(rules.VIA)))]
+            break
+        else:
+            return False
+    for layer, shape_box in shapes:
+        drawing.add(layer, shape_box, LOW)
+    drawing.add("met2", bar, LOW)
+    return True
 
 
 # -----------------------------------------------------------------------------
@@ -442,7 +528,7 @@ class Router:
 
 
 def route(drawing, terminals, order, metal1=True):
-    """Route every signal net in the given order; returns False where one fails."""
+    """Route every signal net in the given order; returns the net that failed, or None."""
     by_net = {}
     for terminal in terminals:
         by_net.setdefault(terminal.net, []).append(terminal.box)
@@ -454,10 +540,10 @@ def route(drawing, terminals, order, metal1=True):
             continue
         added = router.connect(net, boxes)
         if added is None:
-            return False
+            return net
         for layer, shape_box in added:
             drawing.add(layer, shape_box, net)
-    return True
+    return None
 
 
 def fill_notches(drawing):

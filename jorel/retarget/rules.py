@@ -53,11 +53,21 @@ NPC_KIT_HIGH  = 1.345
 LI_WIDTH      = 0.17
 LI_SPACE      = 0.17
 LI_EDGE       = 0.085     # inner li1 from a cell side
+LI_AREA       = 0.0561    # um2
 MCON          = 0.17
 MCON_SPACE    = 0.19
 M1_SPACE      = 0.14
 M1_PAD        = 0.29
 M1_EDGE       = 0.07
+VIA           = 0.15
+VIA_PAD       = 0.32      # met1 over a stacked mcon and via, 0.085 around the via
+
+# gate contacts side by side: an li1 pad (licon and its enclosure) and li1 space
+CONTACT_PITCH = LICON + 2 * LI_ENCLOSE + LI_SPACE
+
+# diffusion break between stages that an li1 wire crosses between the end
+# strips, which sit 0.04 inside the diffusion ends
+CORRIDOR      = LI_WIDTH + 2 * LI_SPACE - 2 * LICON_DIFF_X
 
 SHARED_CONTACT = LICON_GATE * 2 + LICON
 END_CONTACT    = LICON_GATE + LICON + LICON_DIFF_X    # gate edge to diffusion end over a contact

@@ -40,7 +40,10 @@ class CellTable:
     supplies:   tuple = ("VGND", "VNB", "VPB", "VPWR")
     isolation:  str = ""
     clamp:      str = ""
+    sites:      int = 0
+    style:      str = ""
     glb:        dict = field(default_factory=dict)
+    widths:     dict = field(default_factory=dict)
     overrides:  dict = field(default_factory=dict)
 
     @property
@@ -53,7 +56,19 @@ class CellTable:
 # -----------------------------------------------------------------------------
 
 # The default gate-length scale is 1.0 for every class until the GLB study
-# decides otherwise; --glb sets it per run.
+# decides otherwise; --glb sets it per run. Overrides give a class by device
+# name, and widths replace a class's target width in one cell. A cell may fix
+# its row style and the width that the placement search starts from, because
+# a search over every style and width costs minutes for the shifters.
+SHIFTER_SUPPLIES = ("VDDL", "VGND", "VNB", "VPB", "VPWR")
+
+# The VDDL-fed pfet drives only two 0.42 um gates, so it takes one 1.0 um
+# finger in the shared VPWR n-well rather than an own VDDL well. The delay
+# rows at VDDL 1.08 V under VPWR 1.95 V judge this width.
+LOW_DOMAIN_WIDTHS = {"low-domain": {"n": 0.42, "p": 1.00}}
+
+CONTENTION = {"A_pmos": "contention", "A_N_pmos": "contention"}
+
 TABLES = {
     "jorel_clamp0_1": CellTable(
         name      = "jorel_clamp0_1",
@@ -74,6 +89,34 @@ TABLES = {
         kit       = "sky130_fd_sc_hd__lpflow_inputiso1p_1",
         isolation = "ISO",
         clamp     = "1",
+    ),
+    "jorel_lsbuf_lh_cmls_1": CellTable(
+        name       = "jorel_lsbuf_lh_cmls_1",
+        function   = "A",
+        inputs     = ("A",),
+        outputs    = ("X",),
+        drive      = 1,
+        kit        = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
+        supplies   = SHIFTER_SUPPLIES,
+        widths     = LOW_DOMAIN_WIDTHS,
+        overrides  = CONTENTION,
+        style      = "corridor",
+        sites      = 6,
+    ),
+    "jorel_lsbuf_lh_en_1": CellTable(
+        name       = "jorel_lsbuf_lh_en_1",
+        function   = "A&!ISO",
+        inputs     = ("A", "ISO"),
+        outputs    = ("X",),
+        drive      = 1,
+        kit        = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
+        supplies   = SHIFTER_SUPPLIES,
+        isolation  = "ISO",
+        clamp      = "0",
+        widths     = LOW_DOMAIN_WIDTHS,
+        overrides  = CONTENTION,
+        style      = "corridor",
+        sites      = 7,
     ),
 }
 

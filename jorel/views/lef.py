@@ -40,7 +40,7 @@ def text(cell_table, drawing):
     rails = {"VGND": [], "VPWR": []}
     for shape in drawing.on("met1.pin"):
         rails.setdefault(shape.net, []).append(shape.box)
-    pin_nets = set(cell_table.inputs) | set(cell_table.outputs) | {"VDDL"}
+    pin_nets = set(cell_table.inputs) | set(cell_table.outputs)
 
     lines = [
         f"MACRO {name}",
@@ -70,6 +70,10 @@ def text(cell_table, drawing):
             low = template.NWELL_BOTTOM * 1000
             substrate = [(0, 0, width, int(low) - 305), (0, HEIGHT - int(low) + 305, width, HEIGHT)]
             lines += ["    PORT"] + _layer_block("pwell", substrate, "      ") + ["    END"]
+        elif port == template.LOW_SUPPLY:
+            # VDDL enters on its met2 bar alone, and its li1 and met1 are obstructions
+            bars = [(s.box.x0, s.box.y0, s.box.x1, s.box.y1) for s in drawing.on("met2.pin", port)]
+            lines += ["    PORT"] + _layer_block("met2", bars, "      ") + ["    END"]
         else:
             lines.append("    PORT")
             for layer in METALS:
@@ -81,7 +85,8 @@ def text(cell_table, drawing):
 
     lines.append("  OBS")
     for layer in METALS:
-        inner = [s.box for s in drawing.on(layer) if s.net not in pin_nets]
+        inner = [s.box for s in drawing.on(layer) if s.net not in pin_nets
+                 and not (layer == "met2" and s.net == template.LOW_SUPPLY)]
         if layer == "met1":
             inner = [box for box in inner if not any(box == rail for boxes in rails.values() for rail in boxes)]
         rects = _rects(inner)

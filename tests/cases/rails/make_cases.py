@@ -278,6 +278,19 @@ def vddl_met2_bottom(name):
     return cell
 
 
+def vddl_diff_in_band(name):
+    # the source diffusion reaches down into the VPWR band, as a p-band pfet does
+    cell = clean_cell(name)
+    cell.box("diff", 0.55, MIDDLE + RAIL_BAND - 0.25, 1.0, 4.0)
+    return cell
+
+
+def vddl_diff_left_side(name):
+    cell = clean_cell(name)
+    cell.box("diff", 0.0, 3.4, 0.6, 4.0)
+    return cell
+
+
 def vgnd_shorted_to_signal(name):
     cell = clean_cell(name)
     cell.box("li1", 2.2, 0.0, 2.5, 1.0)
@@ -341,6 +354,8 @@ CASES = {
     "vddl_met1_in_band":       vddl_met1_in_band,
     "vddl_left_side":          vddl_left_side,
     "vddl_right_side":         vddl_right_side,
+    "vddl_diff_in_band":       vddl_diff_in_band,
+    "vddl_diff_left_side":     vddl_diff_left_side,
     "vddl_met3":               vddl_met3,
     "vddl_met2_bottom":        vddl_met2_bottom,
     "vgnd_shorted_to_signal":  vgnd_shorted_to_signal,
