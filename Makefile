@@ -2,10 +2,12 @@
 # Makefile                   JOREL library build, tests and sign-off
 # =============================================================================
 
-CELLS   ?= jorel_clamp0_1 jorel_clamp1_1
+CELLS   ?= jorel_clamp0_1 jorel_clamp1_1 jorel_lsbuf_lh_cmls_1 jorel_lsbuf_lh_en_1
+SOURCE  ?= pdkmaster
+JOBS    ?= 2
 VENV    ?= .venv
 PYTHON  := $(VENV)/bin/python
-JOREL   := PYTHONPATH=$(CURDIR) $(PYTHON) -m jorel
+JOREL   := env PYTHONPATH=$(CURDIR) $(PYTHON) -m jorel
 SIGNOFF ?= signoff
 BUILD   := build
 
@@ -14,7 +16,7 @@ export PDK_ROOT ?= /opt/pdk
 # run a step and print its elapsed time, keeping its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells views extract test rails area signoff check clean
+.PHONY: all setup cells views sources tables extract test rails check-rails area signoff check clean
 
 all: cells
 
@@ -34,14 +36,23 @@ $(VENV)/.done: requirements.txt pyproject.toml
 # -----------------------------------------------------------------------------
 
 # Each cell is retargeted into build/; the committed views are copies that
-# [[rebuilt]] compares with these.
+# [[rebuilt]] compares with these. The source path is always named here, so a
+# PDKMaster that fails to load stops the build instead of falling back. The
+# shifters take minutes each to place and route, so cells run in parallel.
 cells: setup
-	@$(call timed,retarget,for cell in $(CELLS); do $(JOREL) retarget $$cell --out $(BUILD) || exit 1; done)
+	@$(call timed,retarget,printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I CELL $(JOREL) retarget CELL --source $(SOURCE) --out $(BUILD))
 
 views: cells
 	@for kind in cells lef cdl verilog; do \
 	    mkdir -p $$kind && cp $(BUILD)/$$kind/* $$kind/; \
 	done
+
+# Source tables of every source cell, written by the PDKMaster path
+sources: setup
+	@$(call timed,source tables,$(JOREL) source-tables --out $(BUILD)/sources)
+
+tables: sources
+	@mkdir -p sources && cp $(BUILD)/sources/*.json sources/
 
 extract: cells
 	$(SIGNOFF) extract signoff/jorel.toml
@@ -53,7 +64,9 @@ extract: cells
 test: setup
 	@$(call timed,unit tests,$(PYTHON) -m pytest -q -p no:cacheprovider tests)
 
-rails: cells
+rails: cells check-rails
+
+check-rails:
 	@$(call timed,check-rails,$(JOREL) check-rails $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(CELLS))))
 
 # Stand-in for the spec's area rows, which signoff measures on the drawn
@@ -61,7 +74,7 @@ rails: cells
 area: cells
 	@$(call timed,check-area,$(JOREL) check-area $(CELLS))
 
-signoff: cells
+signoff: cells sources
 	@$(call timed,signoff run,$(SIGNOFF) run signoff/jorel.toml)
 
 check: test rails area signoff

@@ -45,16 +45,20 @@ instead.
        mid-rail (729 nA against 1.7 pA from A = 0).
      - high
      - The sleep bench enters sleep from each prior A, seeds the operating
-       point and keeps the worse history; rows CELL_sleep_state bind.
-     - ``plan:bench:sleep`` and the spec rows of the shifters
+       point and keeps the worse history; rows CELL_sleep_state bind. Both
+       central shifters carry a keeper nfet on A_H, gated by X_N, so that
+       their latch has one state in sleep whatever the history.
+     - benches/sleep.sp, which signoff runs for the rows
+       jorel_lsbuf_lh_cmls_1_sleep_state and jorel_lsbuf_lh_en_1_sleep_state
+       on the extracted cells; the leakage part is ``plan:bench:sleep``
    * - 4
      - A 3-site jorel_clamp0_1 must carry its inverter output across the
        middle rail, where the plan had whole li1, met1 and met2.
      - high
      - The middle li1 rail may have gaps for signal nets; met1 stays whole;
        check-rails accepts a signal gap and fails VDDL there.
-     - tests/test_rails.py; both clamps cross on li1 (A_N, X_N) and pass drc
-       and abutment
+     - tests/test_rails.py and tests/test_rails_cells.py; all four central
+       cells cross on li1 only and pass drc and abutment
    * - 5
      - Committed .mag views carry the GDS write time, so a rebuild never
        equals them.
@@ -97,9 +101,10 @@ instead.
      - A source edit with a failed c4m install falls back to an old table and
        rebuilds the old cell unnoticed.
      - medium
-     - Tables carry their generator's hash, and an unrequested fallback is an
-       error. Until the fallback path is built it is refused outright.
-     - ``test_unrequested_path_is_refused``; ``plan:source:fallback``
+     - Tables carry the hash of every source file they depend on, and an
+       unrequested fallback is an error under ``make check``.
+     - ``test_unrequested_path_is_refused``, ``test_edited_source_module_is_refused``
+       and the other tests of tests/test_fallback.py
    * - 11
      - The kit's pull-ups are already pfet_01v8_hvt, and at ss the output
        nfet of jorel_clamp1_1 alone leaks 0.82 of the kit's worst state.
@@ -149,3 +154,33 @@ stands as a row of signoff/pending until its part is built.
        CI budget line, and the timing report fails where a register data pin
        has no check.
      - ``plan:review:lowkit_setup_hold``
+
+3. Later findings
+=================
+
+The review gained findings 15 to 20 after the first two readings. The one below
+concerns the central shifters, which are now built. The others are added with
+the parts they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 17
+     - The kit's lsbuf_lh_isowell_tap_1 circuit with its VDDL-fed input pfet
+       moved into the VPWR n-well falls 2.0 to 2.5 times slower than the kit's
+       cell with VDDL at 1.08 V under VPWR at 1.95 V, because the pfet keeps
+       only a third of its drive under that reverse bias.
+     - high
+     - The VDDL-fed pfet of both shifters drives only two 0.42 um gates (the
+       kit's drives 2.6 um of nfet), so it is widened from 0.42 um to 1.0 um,
+       one finger in the shared VPWR n-well, and no own VDDL well is needed.
+       The cell table records the width.
+     - ``test_shifter_classes``; the delay rows of both shifters wait for the
+       delay bench (``plan:bench:delay``, ``plan:review:vddl_low_vpwr_high``)
+

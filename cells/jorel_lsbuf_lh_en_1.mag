@@ -1,0 +1,439 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 2083213696
+<< checkpaint >>
+rect -1298 -1308 1942 2396
+<< nwell >>
+rect -38 261 682 827
+<< pwell >>
+rect 17 931 623 1067
+rect 337 885 623 931
+rect 69 21 475 157
+rect 29 -17 63 17
+<< scnmos >>
+rect 95 957 125 1041
+rect 195 957 225 1041
+rect 415 911 445 1041
+rect 515 911 545 1041
+rect 147 47 177 131
+rect 367 47 397 131
+<< scpmoshvt >>
+rect 95 591 125 675
+rect 195 591 225 675
+rect 415 591 445 791
+rect 515 591 545 791
+rect 147 297 177 497
+rect 367 413 397 497
+rect 467 413 497 497
+<< ndiff >>
+rect 43 1016 95 1041
+rect 43 982 51 1016
+rect 85 982 95 1016
+rect 43 957 95 982
+rect 125 1012 195 1041
+rect 125 978 143 1012
+rect 177 978 195 1012
+rect 125 957 195 978
+rect 225 1016 277 1041
+rect 225 982 235 1016
+rect 269 982 277 1016
+rect 225 957 277 982
+rect 363 1027 415 1041
+rect 363 993 371 1027
+rect 405 993 415 1027
+rect 363 959 415 993
+rect 363 925 371 959
+rect 405 925 415 959
+rect 363 911 415 925
+rect 445 989 515 1041
+rect 445 955 463 989
+rect 497 955 515 989
+rect 445 911 515 955
+rect 545 1027 597 1041
+rect 545 993 555 1027
+rect 589 993 597 1027
+rect 545 959 597 993
+rect 545 925 555 959
+rect 589 925 597 959
+rect 545 911 597 925
+rect 95 110 147 131
+rect 95 76 103 110
+rect 137 76 147 110
+rect 95 47 147 76
+rect 177 106 229 131
+rect 177 72 187 106
+rect 221 72 229 106
+rect 177 47 229 72
+rect 315 110 367 131
+rect 315 76 323 110
+rect 357 76 367 110
+rect 315 47 367 76
+rect 397 106 449 131
+rect 397 72 407 106
+rect 441 72 449 106
+rect 397 47 449 72
+<< pdiff >>
+rect 363 746 415 791
+rect 363 712 371 746
+rect 405 712 415 746
+rect 363 678 415 712
+rect 43 650 95 675
+rect 43 616 51 650
+rect 85 616 95 650
+rect 43 591 95 616
+rect 125 591 195 675
+rect 225 654 277 675
+rect 225 620 235 654
+rect 269 620 277 654
+rect 225 591 277 620
+rect 363 644 371 678
+rect 405 644 415 678
+rect 363 591 415 644
+rect 445 591 515 791
+rect 545 776 597 791
+rect 545 742 555 776
+rect 589 742 597 776
+rect 545 708 597 742
+rect 545 674 555 708
+rect 589 674 597 708
+rect 545 640 597 674
+rect 545 606 555 640
+rect 589 606 597 640
+rect 545 591 597 606
+rect 95 444 147 497
+rect 95 410 103 444
+rect 137 410 147 444
+rect 95 376 147 410
+rect 95 342 103 376
+rect 137 342 147 376
+rect 95 297 147 342
+rect 177 421 229 497
+rect 177 387 187 421
+rect 221 387 229 421
+rect 315 468 367 497
+rect 315 434 323 468
+rect 357 434 367 468
+rect 315 413 367 434
+rect 397 413 467 497
+rect 497 472 549 497
+rect 497 438 507 472
+rect 541 438 549 472
+rect 497 413 549 438
+rect 177 353 229 387
+rect 177 319 187 353
+rect 221 319 229 353
+rect 177 297 229 319
+<< ndiffc >>
+rect 51 982 85 1016
+rect 143 978 177 1012
+rect 235 982 269 1016
+rect 371 993 405 1027
+rect 371 925 405 959
+rect 463 955 497 989
+rect 555 993 589 1027
+rect 555 925 589 959
+rect 103 76 137 110
+rect 187 72 221 106
+rect 323 76 357 110
+rect 407 72 441 106
+<< pdiffc >>
+rect 371 712 405 746
+rect 51 616 85 650
+rect 235 620 269 654
+rect 371 644 405 678
+rect 555 742 589 776
+rect 555 674 589 708
+rect 555 606 589 640
+rect 103 410 137 444
+rect 103 342 137 376
+rect 187 387 221 421
+rect 323 434 357 468
+rect 507 438 541 472
+rect 187 319 221 353
+<< poly >>
+rect 95 1041 125 1067
+rect 195 1041 225 1067
+rect 415 1041 445 1067
+rect 515 1041 545 1067
+rect 95 889 125 957
+rect 41 873 125 889
+rect 41 839 51 873
+rect 85 839 125 873
+rect 41 823 125 839
+rect 95 675 125 823
+rect 195 889 225 957
+rect 415 889 445 911
+rect 195 873 279 889
+rect 195 839 235 873
+rect 269 839 279 873
+rect 195 823 279 839
+rect 361 873 445 889
+rect 361 839 371 873
+rect 405 839 445 873
+rect 361 823 445 839
+rect 195 675 225 823
+rect 415 791 445 823
+rect 515 889 545 911
+rect 515 873 599 889
+rect 515 839 555 873
+rect 589 839 599 873
+rect 515 823 599 839
+rect 515 791 545 823
+rect 95 565 125 591
+rect 195 565 225 591
+rect 415 565 445 591
+rect 515 565 545 591
+rect 147 497 177 523
+rect 367 497 397 523
+rect 467 497 497 523
+rect 147 243 177 297
+rect 367 243 397 413
+rect 467 266 497 413
+rect 455 250 509 266
+rect 147 227 231 243
+rect 147 193 187 227
+rect 221 193 231 227
+rect 147 177 231 193
+rect 355 227 409 243
+rect 355 193 365 227
+rect 399 193 409 227
+rect 455 216 465 250
+rect 499 216 509 250
+rect 455 200 509 216
+rect 355 177 409 193
+rect 147 131 177 177
+rect 367 131 397 177
+rect 147 21 177 47
+rect 367 21 397 47
+<< polycont >>
+rect 51 839 85 873
+rect 235 839 269 873
+rect 371 839 405 873
+rect 555 839 589 873
+rect 187 193 221 227
+rect 365 193 399 227
+rect 465 216 499 250
+<< locali >>
+rect 0 1071 29 1105
+rect 63 1071 121 1105
+rect 155 1071 213 1105
+rect 247 1071 305 1105
+rect 339 1071 397 1105
+rect 431 1071 489 1105
+rect 523 1071 581 1105
+rect 615 1071 644 1105
+rect 51 1016 85 1071
+rect 51 966 85 982
+rect 143 1012 177 1028
+rect 57 873 91 897
+rect 143 873 177 978
+rect 235 1016 269 1071
+rect 235 966 269 982
+rect 371 1027 405 1071
+rect 555 1027 589 1071
+rect 371 959 405 993
+rect 371 909 405 925
+rect 463 989 497 1005
+rect 463 941 497 955
+rect 555 959 589 993
+rect 555 909 589 925
+rect 35 839 51 873
+rect 85 839 101 873
+rect 219 839 235 873
+rect 269 839 285 873
+rect 353 839 371 873
+rect 405 839 473 873
+rect 539 839 555 873
+rect 589 839 605 873
+rect 219 805 253 839
+rect 119 771 253 805
+rect 51 650 85 666
+rect 51 561 85 616
+rect 0 527 29 561
+rect 63 527 85 561
+rect 119 460 153 771
+rect 371 746 405 753
+rect 187 670 221 703
+rect 371 678 405 712
+rect 187 654 269 670
+rect 187 636 235 654
+rect 269 620 289 638
+rect 371 628 405 644
+rect 235 604 289 620
+rect 103 444 153 460
+rect 137 426 153 444
+rect 103 376 137 410
+rect 103 110 137 342
+rect 187 421 221 437
+rect 187 303 221 319
+rect 255 295 289 604
+rect 323 527 347 561
+rect 381 527 405 561
+rect 439 484 473 839
+rect 555 776 589 792
+rect 555 708 589 742
+rect 555 640 589 674
+rect 555 561 589 606
+rect 323 468 473 484
+rect 357 450 473 468
+rect 507 527 581 561
+rect 615 527 644 561
+rect 507 472 541 527
+rect 323 363 357 434
+rect 507 422 541 438
+rect 255 261 483 295
+rect 449 250 483 261
+rect 171 193 187 227
+rect 221 193 365 227
+rect 399 193 415 227
+rect 449 216 465 250
+rect 499 216 515 250
+rect 103 60 137 76
+rect 187 106 221 122
+rect 187 17 221 72
+rect 323 110 357 125
+rect 323 60 357 76
+rect 407 106 441 122
+rect 407 17 441 72
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 644 17
+<< viali >>
+rect 29 1071 63 1105
+rect 121 1071 155 1105
+rect 213 1071 247 1105
+rect 305 1071 339 1105
+rect 397 1071 431 1105
+rect 489 1071 523 1105
+rect 581 1071 615 1105
+rect 57 897 91 931
+rect 463 907 497 941
+rect 143 839 177 873
+rect 319 839 353 873
+rect 29 527 63 561
+rect 371 753 405 787
+rect 187 703 221 737
+rect 187 353 221 387
+rect 347 527 381 561
+rect 581 527 615 561
+rect 323 329 357 363
+rect 323 125 357 159
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+rect 581 -17 615 17
+<< metal1 >>
+rect 0 1105 644 1136
+rect 0 1071 29 1105
+rect 63 1071 121 1105
+rect 155 1071 213 1105
+rect 247 1071 305 1105
+rect 339 1071 397 1105
+rect 431 1071 489 1105
+rect 523 1071 581 1105
+rect 615 1071 644 1105
+rect 0 1040 644 1071
+rect 57 943 353 947
+rect 45 931 353 943
+rect 45 897 57 931
+rect 91 913 353 931
+rect 91 897 103 913
+rect 45 885 103 897
+rect 319 885 353 913
+rect 451 941 509 953
+rect 451 907 463 941
+rect 497 907 509 941
+rect 451 895 509 907
+rect 131 873 189 885
+rect 131 839 143 873
+rect 177 839 189 873
+rect 131 827 189 839
+rect 307 873 365 885
+rect 307 839 319 873
+rect 353 839 365 873
+rect 307 827 365 839
+rect 143 749 177 827
+rect 359 787 417 799
+rect 463 787 497 895
+rect 359 753 371 787
+rect 405 753 497 787
+rect 143 737 233 749
+rect 359 741 417 753
+rect 143 703 187 737
+rect 221 703 233 737
+rect 175 691 233 703
+rect 0 561 644 592
+rect 0 527 29 561
+rect 63 527 347 561
+rect 381 527 581 561
+rect 615 527 644 561
+rect 0 496 644 527
+rect 106 396 236 402
+rect 106 344 112 396
+rect 164 387 236 396
+rect 164 353 187 387
+rect 221 353 236 387
+rect 164 344 236 353
+rect 106 338 236 344
+rect 311 363 369 375
+rect 311 329 323 363
+rect 357 329 369 363
+rect 311 317 369 329
+rect 323 171 357 317
+rect 311 159 369 171
+rect 311 125 323 159
+rect 357 125 369 159
+rect 311 113 369 125
+rect 0 17 644 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 644 17
+rect 0 -48 644 -17
+<< via1 >>
+rect 112 344 164 396
+<< metal2 >>
+rect 110 396 166 968
+rect 110 344 112 396
+rect 164 344 166 396
+rect 110 120 166 344
+<< labels >>
+rlabel locali s 187 193 221 227 4 A
+port 1 nsew
+rlabel locali s 555 839 589 873 4 ISO
+port 2 nsew
+rlabel locali s 463 955 497 989 4 X
+port 8 nsew
+rlabel metal1 s 0 -48 644 48 4 VGND
+port 4 nsew
+rlabel metal1 s 0 1040 644 1136 4 VGND
+port 4 nsew
+rlabel metal1 s 0 496 644 592 4 VPWR
+port 7 nsew
+rlabel metal2 s 110 120 166 968 4 VDDL
+port 3 nsew
+rlabel nwell s 29 527 63 561 4 VPB
+port 6 nsew
+rlabel pwell s 29 -17 63 17 4 VNB
+port 5 nsew
+<< properties >>
+string FIXED_BBOX 0 0 644 1088
+string GENERATOR jorel retarget, through scripts/gds2mag.tcl
+string MASKHINTS_HVTP 0 827 644 838 0 711 379 827 0 555 59 711 261 631 379 711 581 555 644 827 0 261 111 555 213 377 331 457 533 377 644 555 213 261 644 377 0 250 644 261
+string MASKHINTS_NPC 0 819 31 893 105 819 215 893 289 819 351 893 425 819 535 893 609 819 644 893 0 249 445 270 0 247 406 249 0 173 167 247 241 173 345 247 519 196 644 270 458 194 644 196 419 173 644 194
+string MASKHINTS_NSDM 0 1066 644 1126 0 932 18 1066 0 886 338 932 622 886 644 1066 0 885 644 886 0 156 644 203 0 22 70 156 474 22 644 156 0 -38 644 22
+string MASKHINTS_PSDM 0 816 644 817 0 700 338 816 0 566 18 700 622 566 644 816 0 272 70 566 574 388 644 566 254 272 644 388 0 271 644 272
+<< end >>

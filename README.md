@@ -40,13 +40,24 @@ site, and the area is that of the cell outline.
 |---|---|---|---|---|
 | jorel_clamp0_1 | X = A & !ISO | 3 | 7.5072 | sky130_fd_sc_hd__lpflow_inputiso0p_1 |
 | jorel_clamp1_1 | X = A \| ISO | 3 | 7.5072 | sky130_fd_sc_hd__lpflow_inputiso1p_1 |
+| jorel_lsbuf_lh_cmls_1 | X = A, A from the VDDL domain | 6 | 15.0144 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 |
+| jorel_lsbuf_lh_en_1 | X = A & !ISO, A from the VDDL domain | 7 | 17.5168 | lsbuf_lh_isowell_tap_1 followed by lpflow_inputiso0p_1 |
 
-The other seven cells of the JOREL Architecture (section 2) are listed as
+Both shifters are contention-mitigated: a series pfet on each cross-coupled
+pull-up is gated by the same low-domain signal as the pull-down below it. The
+VDDL inverter that makes A_N sits in the shared VPWR n-well, and VDDL enters on
+a met2 bar 0.28 um wide at x = 0.69 um, from 0.6 um to 4.84 um. A keeper nfet
+on A_H, gated by X_N, gives the latch one state in sleep (X_N high, A_H low)
+from either value of A, so jorel_lsbuf_lh_cmls_1 drives X low in sleep. In
+jorel_lsbuf_lh_en_1 a NOR2 of X_N and ISO drives X, so ISO holds X at 0
+whatever A and VDDL do. VDDL must not exceed VPWR by more than 0.2 V.
+
+The other five cells of the JOREL Architecture (section 2) are listed as
 pending.
 
 ## 3. Retargeter
 
-`python -m jorel retarget CELL [--glb CLASS=SCALE,...] [--source pdkmaster] [--out DIR]`
+`python -m jorel retarget CELL [--glb CLASS=SCALE,...] [--source pdkmaster|fallback] [--out DIR]`
 writes the GDS, the .mag (saved by Magic from the GDS through
 scripts/gds2mag.tcl), the LEF, the CDL written from the retargeted circuit,
 the Verilog model and a JSON report. Without `--out` the views go to the
@@ -54,14 +65,46 @@ repository's view folders. `make cells` writes them under build/, and
 `make views` copies them into cells/, lef/, cdl/ and verilog/, where they are
 committed and compared by signoff.
 
-The source is read through PDKMaster, c4m-flexcell and c4m-pdk-sky130 (the
-PDKMaster path). The fallback path from committed source tables is not built
-yet, so `--source fallback` is refused; each report names the path used.
+The device table of each cell is read by one of the two paths below. Both give
+byte-equal views, and the report names the path used and the reason for a
+fallback.
+
+| path | device table from | used |
+|---|---|---|
+| pdkmaster | the source cell, built through PDKMaster, c4m-flexcell and c4m-pdk-sky130 | with `--source pdkmaster`, and first without `--source` |
+| fallback | sources/CELL.json, read without importing PDKMaster or c4m | with `--source fallback`, or without `--source` when the PDKMaster path fails to import or build |
+
+Without `--source` a fallback is logged on stderr. `make` and `make check` pass
+`--source $(SOURCE)`, which is pdkmaster unless set, so a PDKMaster that does
+not load stops them instead of falling back. `make SOURCE=fallback` builds from
+the tables.
+
+The tables in sources/ are written by the PDKMaster path through
+`python -m jorel source-tables [CELL ...] [--out DIR]`. `make sources` writes
+one for every source cell under build/sources/, and `make tables` copies them
+into sources/, where they are committed. Each table holds a SHA-256 hash of
+`jorel/source/__init__.py`, `jorel/source/common.py` and the cell's module, and
+the fallback path refuses a table that is missing, garbled or written from
+other source files. The tables must therefore be rewritten with every change to
+those files, and the unit tests compare each committed table with the
+PDKMaster path.
+
+The placement search tries every split of the stages between the two rows,
+packed as the kit's cells are, with the gates spread for their contacts, or
+with a break in the diffusion between stages for an li1 crossing. A cell table
+may fix the row style and the width that the search starts from, as the
+shifters' tables do, because a full search costs minutes.
 
 The project's own checks are `python -m jorel check-rails GDS ...` (rail
 ownership) and `python -m jorel check-area CELL ...`, which holds each cell
 outline to its area row while signoff measures that row on the drawn bounding
 box (see signoff/pending).
+
+The testbench benches/sleep.sp takes each shifter into sleep from A = 0 and
+from A = 1 (ISO asserted, then VDDL and A ramped to 0 V) and prints how far
+its latch nodes X_N and A_H settle from the rails after 10 s. signoff runs it
+on the extracted cells at every corner for the rows CELL_sleep_state, and
+`signoff sim signoff/jorel.toml sleep --schematic` runs it on the CDL.
 
 ## 4. Packages
 
@@ -83,6 +126,8 @@ PyPI as named in the request.
 | jorel/ | the Python package: source cells, retargeter, views, checks |
 | scripts/ | Magic Tcl used by the retargeter |
 | cells/, lef/, cdl/, verilog/ | committed views, written by `make views` |
+| sources/ | source tables of the fallback path, written by `make tables` |
+| benches/ | ngspice testbenches that signoff runs on the extracted cells |
 | signoff/ | jorel.toml, the locked jorel.limits.toml, and pending |
-| tests/ | pytest; tests/cases/ holds inputs the project writes |
+| tests/ | pytest; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
 | doc/ | design_review.rst |
