@@ -16,9 +16,10 @@ export PDK_ROOT ?= /opt/pdk
 # run a step and print its elapsed time, keeping its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells views sources tables extract test rails check-rails area signoff check clean
+.PHONY: all setup cells views sources tables extract characterise lib test test-built rails check-rails area \
+        signoff check kit-comparison clean
 
-all: cells
+all: characterise
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -42,8 +43,8 @@ $(VENV)/.done: requirements.txt pyproject.toml
 cells: setup
 	@$(call timed,retarget,printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I CELL $(JOREL) retarget CELL --source $(SOURCE) --out $(BUILD))
 
-views: cells
-	@for kind in cells lef cdl verilog; do \
+views: cells characterise
+	@for kind in cells lef cdl verilog lib; do \
 	    mkdir -p $$kind && cp $(BUILD)/$$kind/* $$kind/; \
 	done
 
@@ -55,14 +56,27 @@ tables: sources
 	@mkdir -p sources && cp $(BUILD)/sources/*.json sources/
 
 extract: cells
-	$(SIGNOFF) extract signoff/jorel.toml
+	@$(call timed,extract,$(SIGNOFF) extract signoff/jorel.toml)
+
+# Liberty of every corner, the sleep views and the Verilog models, from the
+# netlists that signoff extract writes; one ngspice session per corner.
+characterise: extract
+	@$(call timed,characterise,$(JOREL) characterise --extracted $(BUILD)/extracted --lef $(BUILD)/lef \
+	    --out $(BUILD)/lib --verilog $(BUILD)/verilog --work $(BUILD)/characterise)
+
+lib: characterise
+	@mkdir -p lib verilog && cp $(BUILD)/lib/*.lib lib/ && cp $(BUILD)/verilog/*.v verilog/
 
 # -----------------------------------------------------------------------------
 # Checks
 # -----------------------------------------------------------------------------
 
 test: setup
-	@$(call timed,unit tests,$(PYTHON) -m pytest -q -p no:cacheprovider tests)
+	@$(call timed,unit tests,$(PYTHON) -m pytest -q -p no:cacheprovider -m "not built" tests)
+
+# Tests that compare characterised figures with second simulations
+test-built: characterise
+	@$(call timed,characterisation tests,$(PYTHON) -m pytest -q -p no:cacheprovider -m built tests)
 
 rails: cells check-rails
 
@@ -74,10 +88,15 @@ check-rails:
 area: cells
 	@$(call timed,check-area,$(JOREL) check-area $(CELLS))
 
-signoff: cells sources
+signoff: cells sources characterise
 	@$(call timed,signoff run,$(SIGNOFF) run signoff/jorel.toml)
 
-check: test rails area signoff
+check: test rails area test-built signoff
+
+# Comparison with the kit from the benches of the last signoff run, which it
+# does not start
+kit-comparison: setup
+	@$(call timed,kit-comparison,$(JOREL) kit-comparison --run $(BUILD)/signoff/jorel --out doc/kit_comparison.rst)
 
 clean:
 	rm -rf $(BUILD)

@@ -38,8 +38,9 @@ instead.
        the build, and signoff counts that as no catch.
      - high
      - The fault rebuilds the layout and CDL only, and logic catches the swap
-       against the committed Verilog.
-     - ``plan:fault:clamp0_swapped``
+       against the committed Liberty and Verilog.
+     - the clamp0_swapped [[fault]] of signoff/jorel.toml, caught by
+       logic:jorel_clamp0_1 in ``signoff run``
    * - 3
      - A CMLS that enters sleep from A = 1 settles with its output stage near
        mid-rail (729 nA against 1.7 pA from A = 0).
@@ -48,9 +49,10 @@ instead.
        point and keeps the worse history; rows CELL_sleep_state bind. Both
        central shifters carry a keeper nfet on A_H, gated by X_N, so that
        their latch has one state in sleep whatever the history.
-     - benches/sleep.sp, which signoff runs for the rows
-       jorel_lsbuf_lh_cmls_1_sleep_state and jorel_lsbuf_lh_en_1_sleep_state
-       on the extracted cells; the leakage part is ``plan:bench:sleep``
+     - benches/sleep.sp, which signoff runs for the rows CELL_sleep_state,
+       CELL_hold and CELL_sleep_leak on the extracted cells; the sleep view
+       of ``jorel characterise`` takes the same method, and
+       tests/test_sleep_view.py holds it against a 10 s transient
    * - 4
      - A 3-site jorel_clamp0_1 must carry its inverter output across the
        middle rail, where the plan had whole li1, met1 and met2.
@@ -111,7 +113,8 @@ instead.
      - high
      - None to the rows, which stay at parity. Longer L, stacking and width
        are the levers; a cell that misses a row stays pending with its figure.
-     - the sleep_leak rows in signoff/pending
+     - the sleep_leak rows; jorel_clamp1_1 misses its row by up to 0.36% and
+       stands in signoff/pending until the GLB study
    * - 12
      - Two gates of L 0.18 um around a shared contact need 4 sites, past the
        9.39 um2 row of jorel_clamp0_1.
@@ -125,8 +128,8 @@ instead.
 =================
 
 A second reading of the plan and the specification found the cases below.
-Neither part is built yet, so neither case could be simulated, and each rule
-stands as a row of signoff/pending until its part is built.
+The first is now covered by the swing and delay benches. The second waits
+for the low-domain library and stands as a row of signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -142,10 +145,12 @@ stands as a row of signoff/pending until its part is built.
        at ss may not flip with VPWR raised to 1.95 V and VDDL left at
        1.08 V, and no swing or delay row would see it.
      - high
-     - The lowest VDDL at which shifters must switch is to be stated, and the
-       swing and delay benches run it with VPWR at 1.95 V at every process and
-       temperature, after a real transition.
-     - ``plan:review:vddl_low_vpwr_high``
+     - The lowest VDDL at which shifters must switch is stated (1.08 V), and
+       the swing and delay benches run it with VPWR at 1.95 V at every process
+       and temperature, after a real transition, and report the worse of it
+       and the corner's own supplies.
+     - benches/swing.sp and benches/delay.sp, rows CELL_swing and CELL_delay
+       of both shifters, met at tt, ss and ff
    * - R2
      - The low-domain library would hold no setup or hold arcs for the
        counter's flip-flops, so OpenSTA would check none of their data pins.
@@ -158,9 +163,9 @@ stands as a row of signoff/pending until its part is built.
 3. Later findings
 =================
 
-The review gained findings 15 to 20 after the first two readings. The one below
-concerns the central shifters, which are now built. The others are added with
-the parts they concern.
+The review gained findings 15 to 20 after the first two readings. The ones
+below concern the central four cells and their characterisation, which are
+now built. The others are added with the parts they concern.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +186,25 @@ the parts they concern.
        kit's drives 2.6 um of nfet), so it is widened from 0.42 um to 1.0 um,
        one finger in the shared VPWR n-well, and no own VDDL well is needed.
        The cell table records the width.
-     - ``test_shifter_classes``; the delay rows of both shifters wait for the
-       delay bench (``plan:bench:delay``, ``plan:review:vddl_low_vpwr_high``)
+     - ``test_shifter_classes``; rows jorel_lsbuf_lh_cmls_1_delay and
+       jorel_lsbuf_lh_en_1_delay of benches/delay.sp, whose worst case is this
+       condition
+   * - 15
+     - Leakage at the VPWR pin alone misses the GIDL of the off
+       pfet_01v8_hvt devices into the n-well and sits at the current that gmin
+       passes, so a figure moves 15% when gmin drops to 1e-17.
+     - high
+     - Every leakage figure is the total drawn from VPWR, VPB and VDDL, and it
+       stands only where a hundredfold smaller gmin moves it by less than 5%.
+       The characteriser takes a figure at gmin 1e-15, else at 1e-16 against
+       1e-18, and fails an unresolved one.
+     - ``test_resolved_*`` and ``test_vddl_current_counts_at_its_level`` in
+       tests/test_characterise.py; the benches print no unresolved figure
+   * - 16
+     - The clamps as first drawn are the kit's circuits at the kit's sizes, so
+       jorel_clamp1_1 sits at leakage parity with lpflow_inputiso1p_1.
+     - high
+     - None yet. L and W of each class come from the GLB study.
+     - row jorel_clamp1_1_sleep_leak in signoff/pending (ratio 1.000012 to
+       1.003592); ``plan:study:glb``
 

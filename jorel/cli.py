@@ -35,11 +35,29 @@ def main(argv=None):
     commands.add_parser("check-rails", help="rail ownership of built cells (GDS ...)")
     commands.add_parser("check-area", help="cell outlines against the area rows (CELL ...)")
 
+    measured = commands.add_parser("characterise", help="Liberty of the extracted cells at every corner")
+    measured.add_argument("cells", nargs="*", help="cells (default: every cell with a table)")
+    measured.add_argument("--corners", default="", help="corners, with commas (default: all of the limits)")
+    measured.add_argument("--extracted", default="build/extracted", help="folder of the netlists from signoff extract")
+    measured.add_argument("--lef", default="build/lef", help="folder of the LEF views, for the areas")
+    measured.add_argument("--out", default="build/lib", help="folder for the Liberty files")
+    measured.add_argument("--work", default="build/characterise", help="folder for the ngspice sessions")
+    measured.add_argument("--verilog", default="build/verilog", help="folder for the Verilog models")
+    measured.add_argument("--jobs", type=int, default=3, help="corners run at once")
+
+    compared = commands.add_parser("kit-comparison", help="comparison with the kit, from the last signoff run")
+    compared.add_argument("--run", default="build/signoff/jorel", help="folder of the signoff run")
+    compared.add_argument("--out", default="doc/kit_comparison.rst", help="document to write")
+
     args = parser.parse_args(argv)
+    if args.command == "characterise":
+        return _characterise(args)
     if args.command == "retarget":
         return _retarget(args)
     if args.command == "source-tables":
         return _source_tables(args)
+    if args.command == "kit-comparison":
+        return _kit_comparison(args)
     return 2
 
 
@@ -53,6 +71,27 @@ def _retarget(args):
         log(error)
         return 1
     print(f"{args.cell}: {result.drawing.width / 1000:g} um wide, views in {where['cells'].parent}")
+    return 0
+
+
+def _characterise(args):
+    from .characterise import CharacteriseError, corners
+    from .characterise.library import build
+    from .characterise.plan import PlanError
+    from .retarget.table import TABLES
+
+    def log(message):
+        print(f"jorel characterise: {message}", file=sys.stderr)
+
+    try:
+        names = [name for name in args.corners.split(",") if name] or list(corners.read())
+        paths, _ = build(args.cells or list(TABLES), names, args.extracted, args.lef, args.out, args.work,
+                         args.jobs, log, args.verilog)
+    except (CharacteriseError, PlanError, corners.CornerError, ValueError) as error:
+        log(error)
+        return 1
+    for path in paths:
+        print(path)
     return 0
 
 
@@ -81,6 +120,18 @@ def _source_tables(args):
 
     for cell, rows in built.items():
         print(tables.write(cell, rows, folder))
+    return 0
+
+
+def _kit_comparison(args):
+    from .study.comparison import ComparisonError, write
+
+    try:
+        path = write(args.run, args.out)
+    except ComparisonError as error:
+        print(f"jorel kit-comparison: {error}", file=sys.stderr)
+        return 1
+    print(path)
     return 0
 
 

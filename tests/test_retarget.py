@@ -15,7 +15,7 @@ from jorel.retarget import build, classes, table
 from jorel.retarget.table import RetargetError
 
 CELL = "jorel_clamp1_1"
-VIEWS = ("gds", "cells", "lef", "cdl", "verilog", "report")
+VIEWS = ("gds", "cells", "lef", "cdl", "report")
 
 
 def run(capsys, *argv):

@@ -1,7 +1,8 @@
-// jorel_lsbuf_lh_en_1: written by the JOREL retargeter from the cell's function table
+// jorel_lsbuf_lh_en_1: written by jorel characterise from the cell's function table; delays from the typical corner's Liberty
 `timescale 1ns / 1ps
 `default_nettype none
 
+`celldefine
 module jorel_lsbuf_lh_en_1 (
     X,
     A,
@@ -25,13 +26,24 @@ module jorel_lsbuf_lh_en_1 (
     input  VPWR;
 `endif
 
+    wire X_value;
+
 `ifdef USE_POWER_PINS
-    wire powered = (VPWR === 1'b1) && (VGND === 1'b0);
-    assign X = powered ? (A&~ISO) : 1'bx;
+    wire A_valid   = (VDDL === 1'b1) ? A : 1'bx;
+    wire powered   = (VPWR === 1'b1) && (VGND === 1'b0);
+    wire isolated  = (ISO === 1'b1);
+    assign X_value = !powered ? 1'bx : isolated ? 1'b0 : (A_valid&~ISO);
 `else
-    assign X = A&~ISO;
+    assign X_value = A&~ISO;
 `endif
+    buf (X, X_value);
+
+    specify
+        (A => X) = (0.284908, 0.732339);
+        (ISO => X) = (0.157518, 0.0654098);
+    endspecify
 
 endmodule
+`endcelldefine
 
 `default_nettype wire

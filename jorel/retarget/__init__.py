@@ -9,7 +9,7 @@ from typing import NamedTuple
 
 from .. import source as sources
 from ..source import tables
-from ..views import cdl, gds, lef, mag, report, verilog
+from ..views import cdl, gds, lef, mag, report
 from ..views.files import replace_atomically
 from . import build, classes
 from .table import RetargetError, lookup
@@ -23,9 +23,9 @@ def folders(out=None):
     if out is None:
         build_folder = ROOT / "build"
         return {"gds": build_folder / "gds", "cells": ROOT / "cells", "lef": ROOT / "lef",
-                "cdl": ROOT / "cdl", "verilog": ROOT / "verilog", "report": build_folder / "report"}
+                "cdl": ROOT / "cdl", "report": build_folder / "report"}
     out = Path(out)
-    return {name: out / name for name in ("gds", "cells", "lef", "cdl", "verilog", "report")}
+    return {name: out / name for name in ("gds", "cells", "lef", "cdl", "report")}
 
 
 # -----------------------------------------------------------------------------
@@ -102,11 +102,10 @@ def retarget(cell, glb_text="", path=None, out=None, log=None):
         mag.write(scratch / f"{cell}.gds", cell, cell_table.ports, scratch / f"{cell}.mag")
         cdl.write(cell_table, circuit, scratch / f"{cell}.cdl")
         lef.write(cell_table, result.drawing, scratch / f"{cell}.lef")
-        verilog.write(cell_table, scratch / f"{cell}.v")
         report.write(scratch / f"{cell}.json",
                      report.data(cell_table, path_used, reason, rows, circuit, result))
         for name, suffix in (("gds", "gds"), ("cells", "mag"), ("cdl", "cdl"), ("lef", "lef"),
-                             ("verilog", "v"), ("report", "json")):
+                             ("report", "json")):
             target = where[name] / f"{cell}.{suffix}"
             data = (scratch / f"{cell}.{suffix}").read_bytes()
             replace_atomically(target, lambda temporary, data=data: temporary.write_bytes(data))

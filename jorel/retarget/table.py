@@ -40,6 +40,7 @@ class CellTable:
     supplies:   tuple = ("VGND", "VNB", "VPB", "VPWR")
     isolation:  str = ""
     clamp:      str = ""
+    domains:    dict = field(default_factory=dict)
     sites:      int = 0
     style:      str = ""
     glb:        dict = field(default_factory=dict)
@@ -66,6 +67,9 @@ SHIFTER_SUPPLIES = ("VDDL", "VGND", "VNB", "VPB", "VPWR")
 # finger in the shared VPWR n-well rather than an own VDDL well. The delay
 # rows at VDDL 1.08 V under VPWR 1.95 V judge this width.
 LOW_DOMAIN_WIDTHS = {"low-domain": {"n": 0.42, "p": 1.00}}
+
+# supply of each input that is not driven from VPWR
+LOW_DOMAIN_INPUTS = {"A": "VDDL"}
 
 CONTENTION = {"A_pmos": "contention", "A_N_pmos": "contention"}
 
@@ -98,6 +102,7 @@ TABLES = {
         drive      = 1,
         kit        = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
         supplies   = SHIFTER_SUPPLIES,
+        domains    = LOW_DOMAIN_INPUTS,
         widths     = LOW_DOMAIN_WIDTHS,
         overrides  = CONTENTION,
         style      = "corridor",
@@ -111,6 +116,7 @@ TABLES = {
         drive      = 1,
         kit        = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1",
         supplies   = SHIFTER_SUPPLIES,
+        domains    = LOW_DOMAIN_INPUTS,
         isolation  = "ISO",
         clamp      = "0",
         widths     = LOW_DOMAIN_WIDTHS,

@@ -1,0 +1,229 @@
+# =============================================================================
+# figures.py                 Results of a session as cell figures
+# =============================================================================
+
+import math
+from dataclasses import dataclass, field
+
+from .deck import GMINS, tag
+from .plan import when
+
+# a leakage figure stands only if a hundredfold smaller gmin moves it less
+RESOLVED = 0.05
+
+# an output counts as settled within this share of VPWR from its rail
+SETTLED = 0.02
+
+# the seeded operating point must stay this close to the transient's end (V)
+SEED_DRIFT = 0.1
+
+
+class FigureError(Exception):
+    """A result that is missing, garbled or not a measurement."""
+
+
+# -----------------------------------------------------------------------------
+# Results file
+# -----------------------------------------------------------------------------
+
+def read_results(text, expected, corner):
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not lines or lines[0] != f"corner {corner}":
+        raise FigureError(f"the results do not start with 'corner {corner}'")
+    if lines[-1] != "end":
+        raise FigureError("the results end early (no 'end' line)")
+    values = {}
+    for line in lines[1:-1]:
+        words = line.split()
+        if len(words) != 2:
+            raise FigureError(f"unreadable results line: '{line}'")
+        key, text_value = words
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise FigureError(f"{key}: '{text_value}' is no number") from None
+        if not math.isfinite(value):
+            raise FigureError(f"{key}: {text_value} is not finite")
+        if key in values:
+            raise FigureError(f"{key} is given twice")
+        values[key] = value
+    missing = [key for key in expected if key not in values]
+    if missing:
+        raise FigureError(f"{len(missing)} figures are missing, first {missing[0]}")
+    unknown = sorted(set(values) - set(expected))
+    if unknown:
+        raise FigureError(f"unexpected figure {unknown[0]}")
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Pickers
+# -----------------------------------------------------------------------------
+
+def worst(values):
+    """(key, value) of the greatest value; every value must be a positive number."""
+    if not values:
+        raise FigureError("no values to pick the worst from")
+    for key, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise FigureError(f"{key}: {value!r} is not a positive figure")
+    key = max(sorted(values, key=str), key=lambda name: values[name])
+    return key, values[key]
+
+
+def resolved(by_gmin, label):
+    """The figure at the largest gmin that a hundredfold smaller one moves by less than RESOLVED.
+
+    by_gmin maps each gmin setting to the figure taken there."""
+    settings = sorted(by_gmin, reverse=True)
+    for gmin in settings:
+        finer = [other for other in settings if abs(other / gmin - 0.01) < 1e-9]
+        if not finer:
+            continue
+        value, check = by_gmin[gmin], by_gmin[finer[0]]
+        if value > 0 and abs(value - check) < RESOLVED * abs(value):
+            return value, gmin
+    if not any(abs(other / gmin - 0.01) < 1e-9 for gmin in settings for other in settings):
+        raise FigureError(f"{label}: no two gmin settings a hundredfold apart")
+    moves = ", ".join(f"{by_gmin[gmin]:.4g} W at {gmin:g}" for gmin in settings)
+    raise FigureError(f"{label}: unresolved, it moves with gmin ({moves})")
+
+
+# -----------------------------------------------------------------------------
+# Cell figures
+# -----------------------------------------------------------------------------
+
+@dataclass
+class ArcFigures:
+    pin:    str
+    sense:  str
+    slews:  tuple
+    loads:  tuple
+    tables: dict = field(default_factory=dict)   # cell_rise, cell_fall, rise_transition, ... -> rows
+
+
+@dataclass
+class CellFigures:
+    cell:        str
+    corner:      str
+    leakage:     dict = field(default_factory=dict)   # when -> W, VDDL on
+    leakage_gmin: dict = field(default_factory=dict)
+    sleep:       dict = field(default_factory=dict)   # when -> W, the worse history
+    sleep_cases: dict = field(default_factory=dict)   # case name -> W
+    arcs:        list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)   # pin -> (rise, fall) in pF
+
+
+def _power(values, prefix, instance, corner, vddl):
+    total = 0.0
+    for supply in instance.senses:
+        volts = vddl if supply == "VDDL" else corner.vdd
+        total += -values[f"{prefix}.{instance.name}.{supply}"] * volts
+    return total
+
+
+def _near(value, target, corner):
+    return abs(value - target) <= SETTLED * corner.vdd
+
+
+def compute(session, values, slews_by_cell):
+    corner = session.corner
+    cells = {}
+
+    def figures_of(plan):
+        return cells.setdefault(plan.cell, CellFigures(plan.cell, corner.name))
+
+    # leakage per state, VDDL on
+    for plan, state, instance in session.leakage:
+        label = f"{plan.cell} {when(state)} at {corner.name}"
+        target = corner.vdd if plan.output_value(state) else 0.0
+        output = values[f"leak.{tag(GMINS['leak'][0])}.{instance.name}.out"]
+        if not _near(output, target, corner):
+            raise FigureError(f"{label}: X is at {output:.3f} V, not at its rail {target:g} V")
+        power, gmin = resolved({gmin: _power(values, f"leak.{tag(gmin)}", instance, corner, corner.vddl)
+                                for gmin in GMINS["leak"]}, label)
+        figures_of(plan).leakage[when(state)] = power
+        figures_of(plan).leakage_gmin[when(state)] = gmin
+
+    # sleep: each case from its own history; a state keeps its worse history
+    for plan, case, instance in session.sleep:
+        name, state, prior = case
+        label = f"{plan.cell} sleep {name} at {corner.name}"
+        # inner nodes between two off devices may still creep at the end of
+        # the transient, so only X must keep the state that the history left
+        ended = values[f"sleep.tran.{instance.name}.out"]
+        for gmin in GMINS["sleep"]:
+            seeded = values[f"sleep.op_{tag(gmin)}.{instance.name}.out"]
+            if abs(seeded - ended) > SEED_DRIFT:
+                raise FigureError(f"{label}: the operating point seeded at gmin {gmin:g} moved X from "
+                                  f"{ended:.3f} V to {seeded:.3f} V")
+        # VDDL is at 0 V in sleep, so current into it carries no power
+        power, _ = resolved({gmin: _power(values, f"sleep.{tag(gmin)}", instance, corner, 0.0)
+                             for gmin in GMINS["sleep"]}, label)
+        figures = figures_of(plan)
+        figures.sleep_cases[name] = power
+        key = when(state)
+        figures.sleep[key] = max(figures.sleep.get(key, 0.0), power)
+
+    # arcs: each arc's loads are split over the groups' runs
+    runs = {}
+    for group, group_runs in session.arcs.items():
+        for run in group_runs:
+            runs.setdefault((run.plan.cell, run.arc.pin), []).append((group, run))
+    for plan in dict.fromkeys(run.plan for group_runs in session.arcs.values() for run in group_runs):
+        for arc in plan.arcs:
+            parts = runs[(plan.cell, arc.pin)]
+            points = sorted((load_index, load, group, instance, run.swing)
+                            for group, run in parts for instance, load, load_index in run.instances)
+            slews = slews_by_cell[plan.grid_cell]
+            loads = tuple(load for _, load, _, _, _ in points)
+            result = ArcFigures(arc.pin, arc.sense, slews, loads)
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+                result.tables[name] = [[None] * len(loads) for _ in slews]
+            side = dict(arc.side)
+            before = tuple((pin, side.get(pin, False)) for pin in plan.inputs)
+            after = tuple((pin, side.get(pin, True)) for pin in plan.inputs)
+            leak_before = figures_of(plan).leakage[when(before)]
+            leak_after = figures_of(plan).leakage[when(after)]
+            first_out = "rise" if arc.sense == "positive_unate" else "fall"
+            second_out = "fall" if first_out == "rise" else "rise"
+            for slew_index in range(len(slews)):
+                for column, (_, load, group, instance, swing) in enumerate(points):
+                    t1, t2, stop = session.windows[(group, slew_index)]
+                    key = f"arc.{slew_index}.{instance.name}"
+                    label = f"{plan.cell} {arc.pin} slew {slews[slew_index]:g} ns load {load:g} pF at {corner.name}"
+                    for window, edge, leak, span in (("first", first_out, leak_before, t2 - t1),
+                                                     ("second", second_out, leak_after, stop - t2)):
+                        target = corner.vdd if edge == "rise" else 0.0
+                        settled = values[f"{key}.out_{window}"]
+                        if not _near(settled, target, corner):
+                            raise FigureError(f"{label}: X ends the {edge} window at {settled:.3f} V")
+                        delay = values[f"{key}.delay_{edge}"]
+                        transition = values[f"{key}.slew_{edge}"]
+                        # a slow input edge can cross its midpoint after X does, so a delay may be negative
+                        if transition <= 0 or abs(delay) * 1e9 >= span:
+                            raise FigureError(f"{label}: {edge} delay {delay:g} s or slew {transition:g} s "
+                                              f"is no measurement within the {span:g} ns window")
+                        energy = 0.0
+                        for supply in instance.senses:
+                            volts = corner.vddl if supply == "VDDL" else corner.vdd
+                            energy += -values[f"{key}.charge_{window}.{supply}"] * volts
+                        energy -= leak * span * 1e-9
+                        if edge == "rise":
+                            energy -= load * 1e-12 * corner.vdd ** 2
+                        result.tables[f"cell_{edge}"][slew_index][column] = delay * 1e9
+                        result.tables[f"{edge}_transition"][slew_index][column] = transition * 1e9
+                        result.tables[f"{edge}_power"][slew_index][column] = energy * 1e12
+            figures_of(plan).arcs.append(result)
+
+            # input capacitance: charge over swing at the middle slew and the lightest load
+            _, _, _, instance, swing = points[0]
+            key = f"arc.{len(slews) // 2}.{instance.name}"
+            rise = -values[f"{key}.input_first"] / swing * 1e12
+            fall = values[f"{key}.input_second"] / swing * 1e12
+            if rise <= 0 or fall <= 0:
+                raise FigureError(f"{plan.cell} {arc.pin}: input charge over swing {rise:g} and {fall:g} pF "
+                                  f"is not positive")
+            figures_of(plan).capacitance[arc.pin] = (rise, fall)
+
+    return cells

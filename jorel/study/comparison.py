@@ -1,0 +1,493 @@
+# =============================================================================
+# comparison.py              Central cells beside the kit, from bench logs
+# =============================================================================
+
+import math
+import re
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from ..characterise import corners as corner_table
+from ..checks.area import outline
+
+ROOT = Path(__file__).resolve().parents[2]
+RUN = ROOT / "build" / "signoff" / "jorel"
+OUT = ROOT / "doc" / "kit_comparison.rst"
+LEF = ROOT / "lef"
+KIT = "sky130_fd_sc_hd"
+BENCHES = ("sleep", "swing", "delay", "sequence")
+NOT_RESOLVED = "not resolved"
+
+
+class ComparisonError(Exception):
+    """A run, log or view that cannot give the document's figures."""
+
+
+# -----------------------------------------------------------------------------
+# Cells and their counterparts
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Cell:
+    name:      str
+    kit:       tuple   # kit cells whose areas add up to the counterpart's
+    on_states: tuple   # input states of the swing bench
+    own:       tuple   # BENCH.FIGURE without a kit counterpart
+
+
+ISO_STATES = ("a0_iso0", "a0_iso1", "a1_iso0", "a1_iso1")
+HISTORIES  = ("a0", "a1")
+SHIFTER    = f"{KIT}__lpflow_lsbuf_lh_isowell_tap_1"
+
+CELLS = (
+    Cell("jorel_lsbuf_lh_cmls_1", (SHIFTER,), HISTORIES,
+         ("sleep.latch_mv", "swing.drop_mv", "sequence.vddl_ua")),
+    Cell("jorel_lsbuf_lh_en_1", (SHIFTER, f"{KIT}__lpflow_inputiso0p_1"), ISO_STATES,
+         ("sleep.hold_mv", "sleep.latch_mv", "swing.drop_mv", "sequence.vddl_ua")),
+    Cell("jorel_clamp0_1", (f"{KIT}__lpflow_inputiso0p_1",), ISO_STATES, ("sleep.hold_mv",)),
+    Cell("jorel_clamp1_1", (f"{KIT}__lpflow_inputiso1p_1",), ISO_STATES, ("sleep.hold_mv",)),
+)
+
+# rows of the table of figures without a counterpart, in this order
+OWN = {
+    "sleep.hold_mv":    "X from its clamp value in sleep (mV)",
+    "sleep.latch_mv":   "latch nodes from their rails in sleep (mV)",
+    "swing.drop_mv":    "X from its rails with VDDL on (mV)",
+    "sequence.vddl_ua": "current into VDDL at VPWR + 0.2 V (uA)",
+}
+
+
+def kit_lef():
+    return corner_table.pdk_root() / "sky130A" / "libs.ref" / KIT / "lef" / f"{KIT}.lef"
+
+
+# -----------------------------------------------------------------------------
+# Bench logs
+# -----------------------------------------------------------------------------
+
+# A figure line is "name = number", which meas may follow with "trig= number"
+# and the like. ngspice's own lines ("Doing analysis at TEMP = 25") have no
+# single word before the sign, so they never match.
+ASSIGNMENT  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+VALUE       = re.compile(r"^\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*$")
+ANNOTATION  = re.compile(r"\w+=\s*(\S+)")
+NOT_PRINTED = re.compile(r"^\s*([A-Za-z_]\w*) is not printed because (.+?)\.?\s*$")
+REJECTED    = re.compile(r"^\s*(\S+ (?:\w+ )?rejected: .+?|no \w+ counts because .+?)\s*$")
+
+
+@dataclass(frozen=True)
+class Figure:
+    name:   str = ""
+    corner: str = ""
+    value:  float = None
+    reason: str = ""   # the bench's reason for not printing it
+    ratio:  bool = False
+
+    @property
+    def resolved(self):
+        return self.value is not None
+
+
+def _number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+@dataclass
+class Log:
+    path:       Path
+    corner:     str
+    values:     dict = field(default_factory=dict)
+    unresolved: dict = field(default_factory=dict)
+    twice:      set = field(default_factory=set)
+    rejections: list = field(default_factory=list)
+
+    def figure(self, name):
+        if name in self.twice:
+            raise ComparisonError(f"{self.path}: {name} is given twice")
+        if name in self.values:
+            return Figure(name, self.corner, self.values[name])
+        if name in self.unresolved:
+            return Figure(name, self.corner, reason=self.unresolved[name])
+        raise ComparisonError(f"{self.path}: no line '{name} = number'")
+
+
+def read_log(path, corner):
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise ComparisonError(f"cannot read {path}: {error.strerror}") from None
+
+    log = Log(path, corner)
+    for number, line in enumerate(text.splitlines(), 1):
+        skipped = NOT_PRINTED.match(line)
+        rejected = REJECTED.match(line)
+        assigned = ASSIGNMENT.match(line)
+        if skipped:
+            name = skipped[1]
+            if name in log.values or name in log.unresolved:
+                log.twice.add(name)
+            log.unresolved[name] = skipped[2]
+        elif rejected:
+            log.rejections.append(rejected[1])
+        elif assigned:
+            name = assigned[1]
+            parts = VALUE.match(assigned[2])
+            value = _number(parts[1]) if parts else None
+            if value is None or any(_number(extra) is None for extra in ANNOTATION.findall(parts[2])):
+                raise ComparisonError(f"{path}:{number}: unreadable figure line '{line.strip()}'")
+            if name in log.values or name in log.unresolved:
+                log.twice.add(name)
+            log.values[name] = value
+    return log
+
+
+class Run:
+    """The spec folder of one signoff run, read a log at a time."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        if not self.folder.is_dir():
+            raise ComparisonError(f"no signoff run folder {self.folder}")
+        self.logs = {}
+
+    def figure(self, bench, corner, name):
+        key = (bench, corner)
+        if key not in self.logs:
+            self.logs[key] = read_log(self.folder / "spec" / bench / corner / "run.log", corner)
+        return self.logs[key].figure(name)
+
+    def rejections(self):
+        order = {bench: index for index, bench in enumerate(BENCHES)}
+        found = []
+        for (bench, corner), log in sorted(self.logs.items(), key=lambda item: order.get(item[0][0], 99)):
+            if log.rejections:
+                found.append((bench, corner, log.rejections))
+        return found
+
+
+# -----------------------------------------------------------------------------
+# Figures of the document
+# -----------------------------------------------------------------------------
+
+def quotient(ours, kit):
+    """Ours over the kit's, not resolved where either is."""
+    if not (ours.resolved and kit.resolved):
+        return Figure(corner=ours.corner, reason="a figure of the quotient is not resolved", ratio=True)
+    if kit.value == 0:
+        raise ComparisonError(f"{kit.name} at {kit.corner} is 0, so it has no ratio")
+    return Figure(corner=ours.corner, value=ours.value / kit.value, ratio=True)
+
+
+@dataclass
+class Table:
+    title:  str
+    intro:  str
+    rows:   list                             # (cell, label, [Figure per column])
+    lead:   tuple = ("cell",)
+    groups: bool = True                      # ours, kit and ratio under each corner
+
+    @property
+    def unresolved(self):
+        return [figure for _, _, figures in self.rows for figure in figures
+                if not figure.resolved and figure.name]
+
+
+def compared(run, corners, bench, cell, ours, kit, ratio=None):
+    """[ours, kit, ratio] at every corner. A ratio, when named, is the bench's own."""
+    figures = []
+    for corner in corners:
+        mine = run.figure(bench, corner, f"{cell.name}_{ours}")
+        theirs = run.figure(bench, corner, f"{cell.name}_{kit}")
+        if ratio:
+            share = replace(run.figure(bench, corner, f"{cell.name}_{ratio}"), ratio=True)
+        else:
+            share = quotient(mine, theirs)
+        figures += [mine, theirs, share]
+    return figures
+
+
+def state_label(state):
+    """a0_iso1 as 'A = 0, ISO = 1'."""
+    parts = []
+    for part in state.split("_"):
+        pin = re.fullmatch(r"([a-z]+)(\d)", part)
+        if not pin:
+            raise ComparisonError(f"unknown input state '{state}'")
+        parts.append(f"{pin[1].upper()} = {pin[2]}")
+    return ", ".join(parts)
+
+
+def areas(cells, lef, kit_path):
+    rows = []
+    for cell in cells:
+        try:
+            width, height = outline(Path(lef) / f"{cell.name}.lef", cell.name)
+            ours = Figure(f"{cell.name}.area_um2", value=width * height)
+            total = 0.0
+            for name in cell.kit:
+                width, height = outline(kit_path, name)
+                total += width * height
+        except ValueError as error:
+            raise ComparisonError(str(error).removeprefix("area: ")) from None
+        kit = Figure("+".join(cell.kit), value=total)
+        counterpart = " + ".join(f"``{name.removeprefix(f'{KIT}__')}``" for name in cell.kit)
+        rows.append((cell.name, counterpart, [ours, kit, quotient(ours, kit)]))
+    return rows
+
+
+def collect(run, corners, cells=CELLS, lef=LEF, kit_path=None):
+    kit_path = kit_lef() if kit_path is None else kit_path
+
+    # area, from the LEF outlines
+    combined = [cell for cell in cells if len(cell.kit) > 1]
+    summed = "".join(f" The counterpart of {cell.name} is "
+                     + " followed by ".join(f"``{name.removeprefix(f'{KIT}__')}``" for name in cell.kit)
+                     + ", so its area is the sum of their areas." for cell in combined)
+    area = Table("Area",
+                 "The areas below, in um2, are the SIZE outlines of lef/CELL.lef and of the kit's "
+                 f"LEF.{summed}",
+                 areas(cells, lef, kit_path), lead=("cell", "counterpart"), groups=False)
+
+    # leakage with VDDL on
+    rows = []
+    for cell in cells:
+        for state in cell.on_states:
+            rows.append((cell.name, state_label(state),
+                         compared(run, corners, "swing", cell, f"leak_on_{state}_pw", f"kit_leak_on_{state}_pw")))
+    on = Table("Leakage with VDDL on",
+               "Leakage with VDDL on is taken at each input state from a seeded DC operating point of the "
+               "swing bench, after a real transition of A and with VDDL at the corner's value. It is the "
+               "power drawn from VPWR, VPB and VDDL, in pW, and is listed below.",
+               rows, lead=("cell", "state"))
+
+    # sleep, worse state and each history
+    worst = Table("Sleep leakage, worse state",
+                  "In sleep VDDL is at 0 V and ISO is asserted, and the leakage is the power drawn from VPWR, "
+                  "VPB and VDDL, in pW. The table below sets the worse of the two states of each cell against "
+                  "the kit's worse state. Its ratio is the bench's own CELL_leak_ratio, which the "
+                  "CELL_sleep_leak row binds.",
+                  [(cell.name, "", compared(run, corners, "sleep", cell, "leak_pw", "kit_leak_pw", "leak_ratio"))
+                   for cell in cells])
+    rows = []
+    for cell in cells:
+        for history in HISTORIES:
+            rows.append((cell.name, state_label(history),
+                         compared(run, corners, "sleep", cell, f"leak_{history}_pw", f"kit_leak_{history}_pw")))
+    each = Table("Sleep leakage, each state",
+                 "Each state of A is listed below, in pW. For a shifter, A is its value before sleep. "
+                 "For a clamp, A is held at 0 or at VPWR during sleep.",
+                 rows, lead=("cell", "state"))
+
+    # delay and energy
+    delay = Table("Delay",
+                  "The delay below, in ps, is the worst of rise and fall over every arc of the cell, each taken "
+                  "at 50% of its own swing. The shifters are also run with VDDL at 1.08 V under VPWR at "
+                  "1.95 V, and the worse case is given. The ratio is the bench's own CELL_tpd_ratio, the worst "
+                  "over every edge of the ratio to the kit's same edge, which the CELL_delay row binds. It "
+                  "can therefore differ from the quotient of the two worst delays.",
+                  [(cell.name, "", compared(run, corners, "delay", cell, "tpd_ps", "kit_tpd_ps", "tpd_ratio"))
+                   for cell in cells])
+    energy = Table("Switching energy",
+                   "The energy below, in fJ, is that of one fall and one rise of A at the corner's supplies. "
+                   "It is drawn from every supply over 20 ns, less the leakage of both states and the "
+                   "C VPWR squared that charging the 5 fF load draws.",
+                   [(cell.name, "", compared(run, corners, "delay", cell, "energy_fj", "kit_energy_fj"))
+                    for cell in cells])
+
+    # figures without a counterpart
+    unknown = sorted({key for cell in cells for key in cell.own} - set(OWN))
+    if unknown:
+        raise ComparisonError(f"no description of the figure {unknown[0]}")
+    rows = []
+    for key, meaning in OWN.items():
+        bench, name = key.split(".")
+        for cell in cells:
+            if key in cell.own:
+                rows.append((meaning, cell.name,
+                             [run.figure(bench, corner, f"{cell.name}_{name}") for corner in corners]))
+    own = Table("Figures without a counterpart",
+                "The figures below have no kit counterpart in the benches. They are given as printed.",
+                rows, lead=("figure", "cell"), groups=False)
+
+    return [area, on, worst, each, delay, energy, own]
+
+
+# -----------------------------------------------------------------------------
+# reStructuredText
+# -----------------------------------------------------------------------------
+
+def number(value, digits=3):
+    """Significant digits, in plain notation from 0.001 to 99999."""
+    if value == 0:
+        return "0"
+    rounded = float(f"{value:.{digits}g}")
+    magnitude = math.floor(math.log10(abs(rounded)))
+    if -3 <= magnitude <= 4:
+        return f"{rounded:.{max(0, digits - 1 - magnitude)}f}"
+    return f"{value:.{digits - 1}e}"
+
+
+def shown(figure):
+    # a fourth digit on ratios keeps one just past a row's bound of 1 from reading as 1.00
+    if not figure.resolved:
+        return NOT_RESOLVED
+    return number(figure.value, 4 if figure.ratio else 3)
+
+
+def simple_table(lead, groups, rows):
+    """A simple table whose group titles span their columns.
+
+    groups holds (title, column titles) pairs and may be empty. A row whose
+    first cell repeats the row above leaves it blank."""
+    titles = list(lead) + [column for _, columns in groups for column in columns]
+    widths = [len(title) for title in titles]
+    for row in rows:
+        widths = [max(width, len(text)) for width, text in zip(widths, row)]
+
+    # spans: a lead column each, then one per group
+    spans = [[index] for index in range(len(lead))]
+    for _, columns in groups:
+        start = spans[-1][-1] + 1
+        spans.append(list(range(start, start + len(columns))))
+    for (title, _), span in zip(groups, spans[len(lead):]):
+        room = sum(widths[index] for index in span) + 2 * (len(span) - 1)
+        widths[span[-1]] += max(0, len(title) - room)
+
+    def line(texts, columns):
+        sizes = [sum(widths[index] for index in span) + 2 * (len(span) - 1) for span in columns]
+        return "  ".join(text.ljust(size) for text, size in zip(texts, sizes)).rstrip()
+
+    singles = [[index] for index in range(len(widths))]
+    rule = line(["=" * width for width in widths], singles)
+    lines = [rule]
+    if groups:
+        # a blank first cell would continue the row above, so it holds an empty comment
+        lines.append(line([".."] + [""] * (len(lead) - 1) + [title for title, _ in groups], spans))
+        lines.append(line(["-" * (sum(widths[i] for i in span) + 2 * (len(span) - 1)) for span in spans], spans))
+    lines += [line(titles, singles), rule]
+    previous = None
+    for row in rows:
+        first = ".." if row[0] == previous else row[0]
+        previous = row[0]
+        lines.append(line([first] + list(row[1:]), singles))
+    lines.append(rule)
+    return lines
+
+
+def heading(text, mark, over=False):
+    rule = mark * len(text)
+    return ([rule] if over else []) + [text, rule, ""]
+
+
+def paragraph(text, width=79):
+    lines, current = [], ""
+    for word in text.split():
+        if current and len(current) + 1 + len(word) > width:
+            lines.append(current)
+            current = word
+        else:
+            current = f"{current} {word}" if current else word
+    return lines + [current, ""]
+
+
+def render(tables, corners, run_label, rejections):
+    names = [corner.name for corner in corners]
+    out = [
+        ".. " + "=" * 75,
+        ".. kit_comparison.rst         JOREL central cells beside the kit's",
+        ".. " + "=" * 75,
+        "",
+        ".. This file is generated by python -m jorel kit-comparison, which",
+        ".. make kit-comparison runs. Edits are lost at the next run.",
+        "",
+    ]
+    out += heading("JOREL cells against the kit", "=", over=True)
+
+    out += heading("1. Conditions", "=")
+    out += paragraph(
+        "The central JOREL cells are compared here with their sky130_fd_sc_hd counterparts. Each kit cell "
+        "is simulated from its own extracted netlist in the same testbench as the JOREL cell, by the same "
+        f"method. Figures are from the benches of ``signoff run signoff/{run_label.name}.toml`` (spec check) "
+        f"in {run_label}/spec, written by ``make kit-comparison``. The delay bench drives its input with a "
+        "0.1 ns slew (20% to 80%) into a 5 fF load. The sleep bench asserts ISO, takes VDDL to 0 V and enters "
+        "sleep from each prior value of A. Every ratio is the JOREL figure over the kit's, and below 1 it "
+        "favours JOREL. A figure that a bench did not print is given as not resolved, with the bench's reason.")
+    out += paragraph("The benches are run at the corners below.")
+    out += simple_table(("corner", "process", "temperature (C)", "VPWR (V)", "VDDL (V)"), [],
+                        [(corner.name, corner.process, f"{corner.temp:g}", f"{corner.vdd:.2f}",
+                          f"{corner.vddl:.2f}") for corner in corners])
+    out.append("")
+
+    for index, table in enumerate(tables, 2):
+        out += heading(f"{index}. {table.title}", "=")
+        out += paragraph(table.intro)
+        if table.groups:
+            groups = [(name, ("ours", "kit", "ratio")) for name in names]
+        elif table.lead[0] == "cell":
+            groups = [("", ("ours", "kit", "ratio"))]
+        else:
+            groups = [("", tuple(names))]
+        rows = [(first, second, *[shown(figure) for figure in figures]) if len(table.lead) == 2
+                else (first, *[shown(figure) for figure in figures])
+                for first, second, figures in table.rows]
+        if table.groups:
+            out += simple_table(table.lead, groups, rows)
+        else:
+            out += simple_table(tuple(table.lead) + groups[0][1], [], rows)
+        out.append("")
+        missing = table.unresolved
+        if missing:
+            out += paragraph("Not resolved:")
+            for figure in missing:
+                item = paragraph(f"``{figure.name}`` at {figure.corner}, not printed because {figure.reason} "
+                                 f"(section {len(tables) + 2}).", width=77)
+                out += ["- " + item[0]] + ["  " + text for text in item[1:-1]]
+            out.append("")
+
+    out += heading(f"{len(tables) + 2}. Rejected states", "=")
+    if rejections:
+        out += paragraph(
+            "The benches rejected the states below, as they printed them. A state is rejected when its "
+            "figure moves by 5% or more from gmin 1e-15 to 1e-17, or when its operating point lands 10 mV "
+            "or more from the end of the transient.")
+        for bench, corner, lines in rejections:
+            out += [f"{bench} at {corner}::", ""] + [f"   {text}" for text in lines] + [""]
+    else:
+        out += paragraph("No bench rejected a state in this run.")
+    return "\n".join(out).rstrip() + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Writer
+# -----------------------------------------------------------------------------
+
+def _label(path):
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(ROOT)
+    except ValueError:
+        return path
+
+
+def write(run=RUN, out=OUT, cells=CELLS, corners=None, lef=LEF, kit_path=None):
+    """Write the document and return its path; nothing is written on a failure."""
+    if corners is None:
+        try:
+            corners = list(corner_table.read().values())
+        except corner_table.CornerError as error:
+            raise ComparisonError(str(error)) from None
+    bench_run = Run(run)
+    tables = collect(bench_run, [corner.name for corner in corners], cells, lef, kit_path)
+    text = render(tables, corners, _label(run), bench_run.rejections())
+    out = Path(out)
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    except OSError as error:
+        raise ComparisonError(f"cannot write {out}: {error.strerror}") from None
+    return out

@@ -13,8 +13,8 @@ Two commands do all set-up, build and test.
 
 | command | what it does |
 |---|---|
-| `make` | creates the venv with the pinned packages and retargets every cell into build/ |
-| `make check` | runs the unit tests, the project's own checks and `signoff run signoff/jorel.toml` |
+| `make` | creates the venv with the pinned packages, retargets every cell into build/ and characterises the extracted cells into build/lib |
+| `make check` | runs the unit tests, the project's own checks, the characterisation tests and `signoff run signoff/jorel.toml` |
 
 The project needs the tools below on the machine. `.ci/run` installs the
 system packages that are missing and stops with a message where a tool is
@@ -24,6 +24,8 @@ absent.
 |---|---|
 | `signoff` | the project's sign-off command, configured in signoff/jorel.toml |
 | Magic, Netgen, KLayout, ngspice | used by the retargeter and by signoff |
+| Icarus Verilog (`iverilog`, `vvp`) | the unit tests of the Verilog models |
+| ngspice | `jorel characterise`, with the kit's own ngspice set-up (libs.tech/ngspice/spinit) |
 | sky130A under `PDK_ROOT` | the process kit (default /opt/pdk) |
 | Python 3.11, make | the venv and the build |
 
@@ -59,11 +61,12 @@ pending.
 
 `python -m jorel retarget CELL [--glb CLASS=SCALE,...] [--source pdkmaster|fallback] [--out DIR]`
 writes the GDS, the .mag (saved by Magic from the GDS through
-scripts/gds2mag.tcl), the LEF, the CDL written from the retargeted circuit,
-the Verilog model and a JSON report. Without `--out` the views go to the
-repository's view folders. `make cells` writes them under build/, and
-`make views` copies them into cells/, lef/, cdl/ and verilog/, where they are
-committed and compared by signoff.
+scripts/gds2mag.tcl), the LEF, the CDL written from the retargeted circuit
+and a JSON report. Without `--out` the views go to the repository's view
+folders. `make cells` writes them under build/, and `make views` copies them,
+with the Liberty and Verilog of section 4, into cells/, lef/, cdl/, lib/ and
+verilog/, where they are committed and compared by signoff. The Verilog model
+is written by the characteriser, because its delays come from the Liberty.
 
 The device table of each cell is read by one of the two paths below. Both give
 byte-equal views, and the report names the path used and the reason for a
@@ -95,6 +98,25 @@ with a break in the diffusion between stages for an li1 crossing. A cell table
 may fix the row style and the width that the search starts from, as the
 shifters' tables do, because a full search costs minutes.
 
+The Verilog model of each cell is written from its function table. Without
+`USE_POWER_PINS` it holds the plain function. With it, the model follows the
+supplies as the kit's lpflow models do, and the table gives the isolation
+enable, its clamp value and the supply of each low-domain input. The cases
+are listed below, and the first that holds decides X.
+
+| condition | X |
+|---|---|
+| VPWR not 1 or VGND not 0 | x |
+| ISO asserted | the clamp value (0, or 1 for jorel_clamp1_1), whatever A and VDDL are |
+| A from the VDDL domain, VDDL not 1, ISO not asserted | x |
+| otherwise | the function, with a floating input read as x |
+
+The shifter models are pessimistic on purpose. With VDDL off, an
+unisolated crossing gives x in a gate-level simulation, so it is flagged
+there. `jorel characterise` writes the models, and their specify delays are
+copied from the typical corner's Liberty at the grid point nearest the delay
+bench (0.1225 ns input slew, third load).
+
 The project's own checks are `python -m jorel check-rails GDS ...` (rail
 ownership) and `python -m jorel check-area CELL ...`, which holds each cell
 outline to its area row while signoff measures that row on the drawn bounding
@@ -106,7 +128,41 @@ its latch nodes X_N and A_H settle from the rails after 10 s. signoff runs it
 on the extracted cells at every corner for the rows CELL_sleep_state, and
 `signoff sim signoff/jorel.toml sleep --schematic` runs it on the CDL.
 
-## 4. Packages
+## 4. Characterisation
+
+`python -m jorel characterise [CELL ...] [--corners tt,ss,ff]` reads the
+netlists that `signoff extract` writes into build/extracted and runs one
+ngspice session per corner, the corners in parallel, each with one thread.
+A session holds four circuits: the sleep cases, the leakage states with VDDL
+on, and the arcs at light and at heavy loads, which take a 5 ps and a 25 ps
+step. Tables use the index grid and thresholds of each cell's kit
+counterpart. `make characterise` runs extraction and characterisation, and
+`make lib` copies the results into lib/ and verilog/, where [[rebuilt]]
+compares them.
+
+| file | content |
+|---|---|
+| lib/jorel__tt_025C_1v80.lib, _ss_100C_1v60, _ff_n40C_1v95 | delay, slew, energy, capacitance and leakage in every input state with VDDL on |
+| lib/jorel__CORNER_sleep.lib | leakage in sleep only, with VDDL at 0 V in its voltage_map |
+| verilog/CELL.v | the model of section 3, with delays from the tt Liberty |
+
+Leakage is the power drawn from VPWR, VPB and VDDL. A figure is taken at gmin
+1e-15 where a hundredfold smaller gmin moves it by less than 5%, else at
+1e-16 against 1e-18, and an unresolved figure stops the run. Sleep is entered
+by a transient from each prior value of A (ISO first, then VDDL and A ramp to
+0 V), and the operating point is seeded from the transient's end. The worse
+history is the state's figure, and X must not move from where the transient
+left it.
+
+Characterisation of the four cells at three corners took 173 s on 2 cores
+(`taskset -c 0,1 python -m jorel characterise`), against the 4 minutes that
+it may take. `.ci/run` prints the time of every stage.
+
+The benches in benches/ (sleep, swing, delay, sequence) run each cell and its
+kit counterpart in the same deck. `make kit-comparison` writes
+doc/kit_comparison.rst from the benches of the last `signoff run`.
+
+## 5. Packages
 
 The venv is built from requirements.txt with the versions below, all served by
 PyPI as named in the request.
@@ -119,15 +175,16 @@ PyPI as named in the request.
 | klayout (Python module) | 0.30.12 |
 | pytest | 9.2.0 |
 
-## 5. Repository
+## 6. Repository
 
 | path | content |
 |---|---|
-| jorel/ | the Python package: source cells, retargeter, views, checks |
+| jorel/ | the Python package: source cells, retargeter, views, characteriser, checks, study |
 | scripts/ | Magic Tcl used by the retargeter |
-| cells/, lef/, cdl/, verilog/ | committed views, written by `make views` |
+| cells/, lef/, cdl/ | committed views, written by `make views` |
+| lib/, verilog/ | committed Liberty and Verilog models, written by `make lib` |
 | sources/ | source tables of the fallback path, written by `make tables` |
 | benches/ | ngspice testbenches that signoff runs on the extracted cells |
 | signoff/ | jorel.toml, the locked jorel.limits.toml, and pending |
 | tests/ | pytest; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
-| doc/ | design_review.rst |
+| doc/ | design_review.rst, kit_comparison.rst |
