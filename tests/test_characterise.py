@@ -386,3 +386,16 @@ def test_missing_kit_spice_set_up(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(CharacteriseError, match="ngspice set-up"):
         run_session(session, tmp_path / "run", ngspice=_fake_ngspice(tmp_path, "exit 0"))
+
+
+def test_delay_just_past_its_window_fails(tmp_path):
+    cell, session = _session(tmp_path)
+    grids = {name: grid[0] for name, grid in GRID.items()}
+    values = _values(cell, session)
+    key = next(key for key in session.expected if key.startswith("arc.0.l0") and key.endswith("delay_rise"))
+    t1, t2, _ = session.windows[("light", 0)]
+    values[key] = (t2 - t1) * 1e-9 * 0.99
+    figures.compute(session, values, grids)
+    values[key] = (t2 - t1) * 1e-9 * 1.01
+    with pytest.raises(FigureError, match="window"):
+        figures.compute(session, values, grids)

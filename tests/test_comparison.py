@@ -15,7 +15,7 @@ from jorel.study.comparison import Cell, ComparisonError, Figure, NOT_RESOLVED
 CASES = Path(__file__).parent / "cases" / "comparison"
 TT = corners.Corner("tt", "tt", 1.8, 25.0, 1.2)
 CELL = Cell("nokit_cell_1", ("nokit_kit_a", "nokit_kit_b"), ("a0", "a1"), ("sleep.hold_mv", "sequence.vddl_ua"))
-LOGS = {"sleep": "sleep.log", "swing": "swing.log", "delay": "delay.log", "sequence": "sequence.log"}
+LOGS = {"sleep": "sleep_run.txt", "swing": "swing_run.txt", "delay": "delay_run.txt", "sequence": "sequence_run.txt"}
 
 
 def run_folder(tmp_path, **cases):
@@ -84,7 +84,7 @@ def test_printed_ratios_are_kept(tmp_path):
 # -----------------------------------------------------------------------------
 
 def test_not_printed_figure_is_not_resolved(tmp_path):
-    folder = run_folder(tmp_path, swing="swing_not_printed.log")
+    folder = run_folder(tmp_path, swing="swing_not_printed_run.txt")
     ours, kit, ratio = row(tables(folder)["Leakage with VDDL on"], "A = 1")
     assert ours.value == pytest.approx(9.0)
     assert not kit.resolved and kit.reason == "a state that it needs was rejected"
@@ -110,14 +110,14 @@ def test_no_rejection_is_said_so(tmp_path):
 # -----------------------------------------------------------------------------
 
 def test_missing_figure_fails(tmp_path):
-    folder = run_folder(tmp_path, delay="delay_missing.log")
+    folder = run_folder(tmp_path, delay="delay_missing_run.txt")
     with pytest.raises(ComparisonError, match="no line 'nokit_cell_1_kit_energy_fj = number'"):
         write(folder, tmp_path / "out.rst")
     assert not (tmp_path / "out.rst").exists()
 
 
 def test_garbled_line_fails(tmp_path):
-    folder = run_folder(tmp_path, sleep="sleep_garbled.log")
+    folder = run_folder(tmp_path, sleep="sleep_garbled_run.txt")
     with pytest.raises(ComparisonError, match=r"run.log:24: unreadable figure line 'x = abc'"):
         write(folder, tmp_path / "out.rst")
 
@@ -126,7 +126,7 @@ def test_garbled_line_fails(tmp_path):
                                   "fall_cell_a = 1.5e-10 targ= late"])
 def test_other_unreadable_lines_fail(tmp_path, line):
     path = tmp_path / "run.log"
-    path.write_text((CASES / "delay.log").read_text() + line + "\n")
+    path.write_text((CASES / "delay_run.txt").read_text() + line + "\n")
     with pytest.raises(ComparisonError, match="unreadable figure line"):
         comparison.read_log(path, "tt")
 
@@ -166,7 +166,7 @@ def test_missing_kit_macro_fails(tmp_path):
 # -----------------------------------------------------------------------------
 
 def test_measure_lines_and_ngspice_notes_are_read(tmp_path):
-    log = comparison.read_log(CASES / "delay.log", "tt")
+    log = comparison.read_log(CASES / "delay_run.txt", "tt")
     assert log.values["fall_cell_a"] == pytest.approx(1.5e-10)
     assert log.figure("nokit_cell_1_tpd_ps").value == pytest.approx(150.0)
     assert "TEMP" not in log.values and "time" not in log.values
