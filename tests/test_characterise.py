@@ -199,10 +199,13 @@ def _values(cell, session, leak=-1e-12, charge=-2e-14):
     values = {}
     outputs = {instance.name: (TT.vdd if cell.output_value(state) else 0.0)
                for _, state, instance in session.leakage}
-    firsts = {}
+    firsts, held = {}, {}
     for runs in session.arcs.values():
         for run in runs:
             for instance, _, _ in run.instances:
+                if run.hidden:
+                    state = tuple((pin, dict(run.arc.side).get(pin, False)) for pin in cell.inputs)
+                    held[instance.name] = TT.vdd if cell.output_value(state) else 0.0
                 firsts[instance.name] = TT.vdd if run.arc.sense == "positive_unate" else 0.0
     for key in session.expected:
         parts = key.split(".")
@@ -215,6 +218,8 @@ def _values(cell, session, leak=-1e-12, charge=-2e-14):
             values[key] = 0.9
         elif parts[0] == "sleep":
             values[key] = 0.0
+        elif parts[-1].startswith("out_") and name in held:
+            values[key] = held[name]
         elif parts[-1] == "out_first":
             values[key] = firsts[name]
         elif parts[-1] == "out_second":
@@ -398,4 +403,24 @@ def test_delay_just_past_its_window_fails(tmp_path):
     figures.compute(session, values, grids)
     values[key] = (t2 - t1) * 1e-9 * 1.01
     with pytest.raises(FigureError, match="window"):
+        figures.compute(session, values, grids)
+
+
+def test_input_energy_of_a_held_toggle(tmp_path):
+    cell, session = _session(tmp_path)
+    grids = {name: grid[0] for name, grid in GRID.items()}
+    values = _values(cell, session)
+    clamp = figures.compute(session, values, grids)["jorel_clamp0_1"]
+
+    # A toggles under ISO = 1: 20 fC at 1.8 V less leakage, and no load charge
+    condition, slews, rise, fall = clamp.input_power["A"]
+    t1, t2, stop = session.windows[("light", 0)]
+    assert condition == "ISO"
+    assert rise[0] == pytest.approx((36e-15 - 3.6e-12 * (t2 - t1) * 1e-9) * 1e12)
+    assert fall[0] == pytest.approx((36e-15 - 3.6e-12 * (stop - t2) * 1e-9) * 1e12)
+
+    # X that leaves its held value by more than the settling limit fails
+    key = next(key for key in session.expected if key.startswith("arc.0.h") and key.endswith("out_first"))
+    values[key] = figures.SETTLED * TT.vdd * 1.01
+    with pytest.raises(FigureError, match="not held"):
         figures.compute(session, values, grids)

@@ -58,6 +58,7 @@ class ArcRun:
     source:    str           # ramp source name
     swing:     float
     instances: list          # [(Instance, load in pF, load index)]
+    hidden:    bool = False  # the side state holds X, so only energy is taken
 
 
 @dataclass
@@ -300,6 +301,20 @@ def build(corner, plans, netlists, grids):
                     lines.append(f"Cl_{name} o_{name} 0 {_number(load)}p")
                     run.instances.append((instance, load, load_index))
                 runs.append(run)
+
+            # each input toggling while its side state holds X, at the lightest load
+            for arc in plan.hidden if group == "light" else ():
+                number = len(runs)
+                source = f"va_{group}{number}"
+                swing = _level(plan, arc.pin, corner)
+                lines.append(f"{source} in_{group}{number} 0 dc 0 pulse(0 {_number(swing)} 1n 1n 1n 1n 1000)")
+                name = f"h{number}"
+                inputs = {pin: _static_node(plan, pin, value) for pin, value in arc.side}
+                inputs[arc.pin] = f"in_{group}{number}"
+                instance = _instance(lines, plan, netlists[plan.cell], name, inputs, "vddl", split_body=False)
+                load_index, load = 0, grids[plan.grid_cell][1][0]
+                lines.append(f"Cl_{name} o_{name} 0 {_number(load)}p")
+                runs.append(ArcRun(plan, arc, source, swing, [(instance, load, load_index)], hidden=True))
         session.arcs[group] = runs
         file = f"{group}.cir"
         session.files[file] = "\n".join(lines + [".end", ""])
@@ -308,7 +323,8 @@ def build(corner, plans, netlists, grids):
         for number, run in enumerate(runs):
             saved.append(f"v(in_{group}{number})")
             for instance, _, _ in run.instances:
-                saved += [f"v(o_{instance.name})", f"vq_{instance.name}#branch"]
+                saved.append(f"v(o_{instance.name})")
+                saved += [] if run.hidden else [f"vq_{instance.name}#branch"]
                 saved += [f"{source}#branch" for source in instance.senses.values()]
         control.lines += [f"source {file}", "save " + " ".join(saved)]
 
@@ -335,6 +351,13 @@ def build(corner, plans, netlists, grids):
                 for instance, load, load_index in run.instances:
                     key = f"arc.{slew_index}.{instance.name}"
                     out = f"v(o_{instance.name})"
+                    if run.hidden:
+                        for window, (start, end) in (("first", (t1, t2)), ("second", (t2, stop))):
+                            for supply, source in instance.senses.items():
+                                control.measure(f"{key}.charge_{window}.{supply}",
+                                                f"integ {source}#branch from={_number(start)}n to={_number(end)}n")
+                            control.measure(f"{key}.out_{window}", f"find {out} at={_number(end - step)}n")
+                        continue
                     for edge_in, edge_out in (("rise", first_out), ("fall", second_out)):
                         control.measure(f"{key}.delay_{edge_out}", f"trig v(in_{group}{number}) val={middle_in} "
                                         f"{edge_in}=1 targ {out} val={middle} {edge_out}=1")

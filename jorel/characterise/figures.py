@@ -112,6 +112,7 @@ class CellFigures:
     sleep_cases: dict = field(default_factory=dict)   # case name -> W
     arcs:        list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)   # pin -> (rise, fall) in pF
+    input_power: dict = field(default_factory=dict)   # pin -> (when, slews, rise pJ, fall pJ)
 
 
 def _power(values, prefix, instance, corner, vddl):
@@ -124,6 +125,34 @@ def _power(values, prefix, instance, corner, vddl):
 
 def _near(value, target, corner):
     return abs(value - target) <= SETTLED * corner.vdd
+
+
+def _input_power(session, values, group, run, figures, slews_by_cell):
+    """Energy of an input edge that leaves X where it is."""
+    corner = session.corner
+    plan, arc = run.plan, run.arc
+    instance, _, _ = run.instances[0]
+    side = dict(arc.side)
+    before = tuple((pin, side.get(pin, False)) for pin in plan.inputs)
+    after = tuple((pin, side.get(pin, True)) for pin in plan.inputs)
+    held = corner.vdd if plan.output_value(before) else 0.0
+    slews = slews_by_cell[plan.grid_cell]
+    rise, fall = [], []
+    for slew_index, slew in enumerate(slews):
+        t1, t2, stop = session.windows[(group, slew_index)]
+        key = f"arc.{slew_index}.{instance.name}"
+        for window, state, span, table in (("first", before, t2 - t1, rise), ("second", after, stop - t2, fall)):
+            settled = values[f"{key}.out_{window}"]
+            if not _near(settled, held, corner):
+                raise FigureError(f"{plan.cell} {arc.pin} with {when(arc.side)} at slew {slew:g} ns at {corner.name}: "
+                                  f"X ends at {settled:.3f} V, not held at {held:g} V")
+            energy = 0.0
+            for supply in instance.senses:
+                volts = corner.vddl if supply == "VDDL" else corner.vdd
+                energy += -values[f"{key}.charge_{window}.{supply}"] * volts
+            energy -= figures.leakage[when(state)] * span * 1e-9
+            table.append(energy * 1e12)
+    figures.input_power[arc.pin] = (when(arc.side), slews, rise, fall)
 
 
 def compute(session, values, slews_by_cell):
@@ -169,6 +198,9 @@ def compute(session, values, slews_by_cell):
     runs = {}
     for group, group_runs in session.arcs.items():
         for run in group_runs:
+            if run.hidden:
+                _input_power(session, values, group, run, figures_of(run.plan), slews_by_cell)
+                continue
             runs.setdefault((run.plan.cell, run.arc.pin), []).append((group, run))
     for plan in dict.fromkeys(run.plan for group_runs in session.arcs.values() for run in group_runs):
         for arc in plan.arcs:

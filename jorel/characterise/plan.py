@@ -120,6 +120,7 @@ class Plan:
     isolation:  str
     clamp:      str
     arcs:       tuple
+    hidden:     tuple      # each input toggling in a side state that holds X
     states:     tuple      # every input state, as ((pin, value), ...)
     sleep:      tuple      # (name, state, history) of each sleep case
 
@@ -146,6 +147,7 @@ def plan(cell):
     # each input's arc takes the side state that lets it through; two
     # inputs have exactly one such state, more would need the slowest one
     arcs = []
+    hidden = []
     for pin in inputs:
         others = [other for other in inputs if other != pin]
         found = []
@@ -155,6 +157,8 @@ def plan(cell):
             high = evaluate(tree, dict(side) | {pin: True})
             if low != high:
                 found.append((side, "positive_unate" if high else "negative_unate"))
+            elif len(hidden) == 0 or hidden[-1].pin != pin:
+                hidden.append(Arc(pin, "non_unate", side))
         if not found:
             raise PlanError(f"{cell}: the input {pin} never reaches {table.outputs[0]}")
         if len(found) > 1:
@@ -195,6 +199,7 @@ def plan(cell):
         isolation  = table.isolation,
         clamp      = table.clamp,
         arcs       = tuple(arcs),
+        hidden     = tuple(hidden),
         states     = states,
         sleep      = tuple(sleep),
     )

@@ -84,6 +84,10 @@ def _templates(text):
         text.line(f"index_1 ({INDEX});")
         text.line(f"index_2 ({INDEX});")
         text.close()
+    text.open('power_lut_template ("input_energy_7")')
+    text.attribute("variable_1", "input_transition_time")
+    text.line(f"index_1 ({INDEX});")
+    text.close()
 
 
 def _pg_pins(text, plan):
@@ -126,7 +130,19 @@ def _table(text, kind, template, arc, name):
     text.close()
 
 
-def _input_pin(text, plan, pin, capacitance):
+def _input_power(text, power):
+    condition, slews, rise, fall = power
+    text.open("internal_power ()")
+    text.attribute("when", condition, quoted=True)
+    for kind, row in (("rise_power", rise), ("fall_power", fall)):
+        text.open(f'{kind} ("input_energy_7")')
+        text.line(f"index_1 ({_row(slews)});")
+        text.line(f"values ({_row(row)});")
+        text.close()
+    text.close()
+
+
+def _input_pin(text, plan, pin, capacitance, power=None):
     rise, fall = capacitance
     text.open(f'pin ("{pin}")')
     text.attribute("direction", "input")
@@ -145,6 +161,8 @@ def _input_pin(text, plan, pin, capacitance):
             text.attribute("isolation_cell_enable_pin", "true")
         else:
             text.attribute("isolation_cell_data_pin", "true")
+    if power:
+        _input_power(text, power)
     text.close()
 
 
@@ -178,7 +196,7 @@ def timing_text(name, corner, plans, figures, areas, note):
         _leakage(text, cell.leakage)
         _pg_pins(text, plan)
         for pin in plan.inputs:
-            _input_pin(text, plan, pin, cell.capacitance[pin])
+            _input_pin(text, plan, pin, cell.capacitance[pin], cell.input_power.get(pin))
         text.open(f'pin ("{plan.output}")')
         text.attribute("direction", "output")
         text.attribute("function", f"({plan.function})", quoted=True)

@@ -142,7 +142,7 @@ compares them.
 
 | file | content |
 |---|---|
-| lib/jorel__tt_025C_1v80.lib, _ss_100C_1v60, _ff_n40C_1v95 | delay, slew, energy, capacitance and leakage in every input state with VDDL on |
+| lib/jorel__tt_025C_1v80.lib, _ss_100C_1v60, _ff_n40C_1v95 | delay, slew, energy of X's edges and of each input edge that leaves X held (with its `when`), capacitance, and leakage in every input state with VDDL on |
 | lib/jorel__CORNER_sleep.lib | leakage in sleep only, with VDDL at 0 V in its voltage_map |
 | verilog/CELL.v | the model of section 3, with delays from the tt Liberty |
 
