@@ -424,3 +424,50 @@ def test_input_energy_of_a_held_toggle(tmp_path):
     values[key] = figures.SETTLED * TT.vdd * 1.01
     with pytest.raises(FigureError, match="not held"):
         figures.compute(session, values, grids)
+
+
+# -----------------------------------------------------------------------------
+# Liberty attributes of the committed library
+# -----------------------------------------------------------------------------
+
+LIB = Path(__file__).resolve().parents[1] / "lib" / "jorel__tt_025C_1v80.lib"
+
+
+def _cell_text(cell):
+    text = LIB.read_text()
+    start = text.index(f'cell ("{cell}")')
+    end = text.find("\n    cell (", start + 1)
+    return text[start:end if end > 0 else len(text)]
+
+
+def _pin_text(cell, pin):
+    body = _cell_text(cell)
+    start = body.index(f'pin ("{pin}")')
+    end = body.find("\n        pin (", start + 1)
+    return body[start:end if end > 0 else len(body)]
+
+
+def test_library_maps_vddl():
+    assert 'voltage_map ("VDDL", 1.2);' in LIB.read_text()
+
+
+@pytest.mark.parametrize("cell", ["jorel_lsbuf_lh_cmls_1", "jorel_lsbuf_lh_en_1"])
+def test_shifter_attributes(cell):
+    body = _cell_text(cell)
+    assert "is_level_shifter : true;" in body and "level_shifter_type : LH;" in body
+    assert 'pg_pin ("VDDL")' in body
+    pin = _pin_text(cell, "A")
+    assert 'input_signal_level : "VDDL";' in pin and 'related_power_pin : "VDDL";' in pin
+
+
+@pytest.mark.parametrize("cell, down", [("jorel_clamp0_1", "(!VPWR+VGND)"), ("jorel_clamp1_1", "(!VPWR+VGND)"),
+                                        ("jorel_lsbuf_lh_en_1", "(!VPWR+VGND)"),
+                                        ("jorel_lsbuf_lh_cmls_1", "(!VDDL+!VPWR+VGND)")])
+def test_isolation_and_power_down(cell, down):
+    body = _cell_text(cell)
+    assert f'power_down_function : "{down}";' in _pin_text(cell, "X")
+    isolates = cell != "jorel_lsbuf_lh_cmls_1"
+    assert ("is_isolation_cell : true;" in body) == isolates
+    if isolates:
+        assert "isolation_cell_enable_pin : true;" in _pin_text(cell, "ISO")
+        assert 'related_power_pin : "VPWR";' in _pin_text(cell, "ISO")

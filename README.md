@@ -147,8 +147,11 @@ compares them.
 | verilog/CELL.v | the model of section 3, with delays from the tt Liberty |
 
 Leakage is the power drawn from VPWR, VPB and VDDL. A figure is taken at gmin
-1e-15 where a hundredfold smaller gmin moves it by less than 5%, else at
-1e-16 against 1e-18, and an unresolved figure stops the run. Sleep is entered
+1e-15 where a hundredfold smaller gmin moves it by less than 5%, and an
+unresolved figure stops the run. A state with VDDL on that fails this may be
+taken at 1e-16 against 1e-18 instead (a few states under 1 pW need it). The
+seeded sleep points stop at 1e-17, because below it ngspice drops the seed
+for its transient fallback. Sleep is entered
 by a transient from each prior value of A (ISO first, then VDDL and A ramp to
 0 V), and the operating point is seeded from the transient's end. The worse
 history is the state's figure, and X must not move from where the transient
