@@ -19,7 +19,7 @@ timed = start=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) 
 
 .PHONY: all setup cells views sources tables extract characterise lib test test-built rails check-rails check-access area \
         block-gds block-synth block-pdn block check-crossings check-vddl sim-xdom block-timing \
-        signoff check kit-comparison clean
+        check-sleep-nodes signoff check kit-comparison clean
 
 all: characterise block
 
@@ -74,13 +74,20 @@ lib: characterise
 # -----------------------------------------------------------------------------
 
 test: setup
-	@$(call timed,unit tests,$(PYTHON) -m pytest -q -p no:cacheprovider -m "not built" tests)
+	@$(call timed,unit tests,$(PYTHON) -m pytest -q -p no:cacheprovider -m "not built and not sim" tests)
 
-# Tests that compare characterised figures with second simulations
+# Tests that compare characterised figures with second simulations, and
+# that run the sleep method on the test cases
 test-built: characterise
-	@$(call timed,characterisation tests,$(PYTHON) -m pytest -q -p no:cacheprovider -m built tests)
+	@$(call timed,characterisation tests,$(PYTHON) -m pytest -q -p no:cacheprovider -m "built or sim" tests)
 
 rails: cells check-rails check-access
+
+# Every node that drives a gate is held by a conducting device at each
+# stable sleep state that the characteriser found
+check-sleep-nodes: characterise
+	@$(call timed,check-sleep-nodes,$(JOREL) check-sleep-nodes --points $(BUILD)/characterise/points \
+	    $(addprefix $(BUILD)/extracted/,$(addsuffix .spice,$(CELLS))))
 
 check-rails:
 	@$(call timed,check-rails,$(JOREL) check-rails $(addprefix $(BUILD)/gds/,$(addsuffix .gds,$(CELLS))))
@@ -144,7 +151,7 @@ block-checks: block sim-xdom block-timing
 signoff: cells sources characterise block
 	@$(call timed,signoff run,$(SIGNOFF) run signoff/jorel.toml)
 
-check: test rails area test-built block-checks signoff
+check: test rails area test-built check-sleep-nodes block-checks signoff
 
 # Comparison with the kit from the benches of the last signoff run, which it
 # does not start

@@ -46,14 +46,16 @@ instead.
      - A CMLS that enters sleep from A = 1 settles with its output stage near
        mid-rail (729 nA against 1.7 pA from A = 0).
      - high
-     - The sleep bench enters sleep from each prior A, seeds the operating
-       point and keeps the worse history; rows CELL_sleep_state bind. Both
-       central shifters carry a keeper nfet on A_H, gated by X_N, so that
-       their latch has one state in sleep whatever the history.
-     - benches/sleep.sp, which signoff runs for the rows CELL_sleep_state,
-       CELL_hold and CELL_sleep_leak on the extracted cells; the sleep view
-       of ``jorel characterise`` takes the same method, and
-       tests/test_sleep_view.py holds it against a 10 s transient
+     - Reopened by finding 21, which showed that the first fix, one keeper
+       nfet on A_H, left X_N held by leakage alone. Both central shifters now
+       carry a keeper nfet on each latch node (A_H gated by X_N, X_N gated by
+       A_H), so the latch keeps either value in sleep with every node held
+       by a conducting device. The sleep bench and the characteriser find
+       every stable state from both histories and report the worst.
+     - benches/sleep.py, which signoff runs for the rows CELL_sleep_state,
+       CELL_hold and CELL_sleep_leak; ``jorel check-sleep-nodes`` in
+       ``make check``; tests/test_sleep_states.py, whose first-cut case must
+       show the second state
    * - 4
      - A 3-site jorel_clamp0_1 must carry its inverter output across the
        middle rail, where the plan had whole li1, met1 and met2.
@@ -170,7 +172,7 @@ for the low-domain library and stands as a row of signoff/pending.
 3. Later findings
 =================
 
-The review gained findings 15 to 20 after the first two readings. The ones
+The review gained findings 15 to 26 after the first two readings. The ones
 below concern the central four cells, their characterisation and the xdom
 block, which are now built. The others are added with the parts they
 concern.
@@ -227,3 +229,58 @@ concern.
        the register's domain.
      - ``jorel block-timing`` (``make block-timing``) and its wrong-library
        cases, in both orders, in tests/test_block_timing.py
+   * - 21
+     - At the sleep tolerances (abstol 1e-18, vntol 1e-9, reltol 1e-5, gmin
+       1e-17 and 1e-19) the extracted jorel_lsbuf_lh_cmls_1 that enters sleep
+       from A = 1 at tt keeps A_H at 1.79 V and X_N at 0.617 V, where both
+       devices on X_N are off, and its output stage draws 1.79 uW against
+       2.89 pW in the designed state. jorel_lsbuf_lh_en_1 draws 0.62 uW
+       there. The kit's lpflow_lsbuf_lh_isowell_tap_1 leaves a_620_911
+       between off devices from A = 0.
+     - high
+     - A second keeper nfet on X_N, gated by A_H, in both shifters, so that
+       each latch node is held through a channel in strong inversion from
+       either history. The latch then keeps A's last value, and in the state
+       from A = 1 the floating A_N (0.31 V at ss) opened A_N_nmos to 367 pW,
+       so A_N_nmos now sits in series with an nfet gated by VDDL. The sleep
+       method seeds every latch node at each rail and keeps the stable
+       states. ``jorel check-sleep-nodes`` fails a node that drives a gate and
+       is held by leakage alone.
+     - tests/test_sleep_states.py (the first cut keeps its 1.79 uW state,
+       confirmed by a plain seeded deck within 5%; the kit shifter from A = 0
+       fails check-sleep-nodes at a_620_911); ``make check-sleep-nodes`` on
+       every built cell; rows CELL_sleep_state and CELL_sleep_leak
+   * - 23
+     - A rule that every node in sleep be held fails the node inside the NOR2
+       pull-up stack of both clamps, and the cheapest device that would hold
+       it leaks 2.9 times the kit at tt. A VDDL inverter's output could not
+       pass at all.
+     - high
+     - Only a node that drives a gate (or is an output) and that channels
+       join to rails at different potentials is judged. A stack node and a
+       node that reaches only rails at 0 V are not.
+     - tests/test_sleep_nodes.py (the clamp1 stack node and a VDDL
+       inverter's output are not judged); both clamps pass
+       ``make check-sleep-nodes``
+   * - 24
+     - The kit shifter has a stable floating-node state from A = 0 (about
+       2.9 nW at tt in the extracted cell), so a ratio of our worst state to
+       the kit's worst would pass a shifter that leaks a thousand times its
+       designed state.
+     - high
+     - For the lsbuf_lh cells CELL_leak_ratio sets our worst stable state
+       against the counterpart's lowest stable state. The clamps keep worst
+       against worst. doc/kit_comparison.rst gives both of the kit's states.
+     - the sleep bench's CELL_kit_low_pw and CELL_leak_ratio;
+       ``test_lowest_*`` in tests/test_sleep.py, with unequal states in both
+       orders
+   * - 26
+     - With gmin 1e-15 and the default abstol the sleep bench reported the
+       designed state of the first-cut shifter, while the state at the sleep
+       tolerances drew 1.79 uW. Setting the tolerances in signoff's [spice]
+       options would also change signoff's own re-simulations.
+     - medium
+     - Each sleep deck sets abstol, vntol, reltol and gmin itself, and
+       signoff's [spice] options stay at gmin 1e-15.
+     - ``test_deck_sets_the_sleep_tolerances_and_both_gmins`` in
+       tests/test_sleep.py; the first-cut case of tests/test_sleep_states.py

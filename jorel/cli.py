@@ -26,6 +26,9 @@ def main(argv=None):
     if argv[:1] == ["check-crossings"]:
         from .checks import crossings as crossings_check
         return crossings_check.main(argv[1:])
+    if argv[:1] == ["check-sleep-nodes"]:
+        from .checks import sleep_nodes as sleep_nodes_check
+        return sleep_nodes_check.main(argv[1:])
     if argv[:1] == ["block-timing"]:
         from .block import timing as block_timing
         return block_timing.main(argv[1:])
@@ -49,6 +52,7 @@ def main(argv=None):
     commands.add_parser("check-access", help="router access points of the signal pins (LEF ...)")
     commands.add_parser("check-vddl", help="VDDL on met2 alone outside the low region (DEF)")
     commands.add_parser("check-crossings", help="domain crossings through their cells (NETLIST)")
+    commands.add_parser("check-sleep-nodes", help="nodes held at the sleep points (--points DIR NETLIST ...)")
     commands.add_parser("block-timing", help="timing report of the routed xdom block at tt and ss")
 
     measured = commands.add_parser("characterise", help="Liberty of the extracted cells at every corner")
@@ -59,7 +63,7 @@ def main(argv=None):
     measured.add_argument("--out", default="build/lib", help="folder for the Liberty files")
     measured.add_argument("--work", default="build/characterise", help="folder for the ngspice sessions")
     measured.add_argument("--verilog", default="build/verilog", help="folder for the Verilog models")
-    measured.add_argument("--jobs", type=int, default=3, help="corners run at once")
+    measured.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
 
     compared = commands.add_parser("kit-comparison", help="comparison with the kit, from the last signoff run")
     compared.add_argument("--run", default="build/signoff/jorel", help="folder of the signoff run")

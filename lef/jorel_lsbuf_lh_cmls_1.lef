@@ -7,7 +7,7 @@ MACRO jorel_lsbuf_lh_cmls_1
   CLASS CORE ;
   FOREIGN jorel_lsbuf_lh_cmls_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.760 BY 5.440 ;
+  SIZE 4.140 BY 5.440 ;
   SYMMETRY X Y ;
   SITE jorel_dbl ;
   PIN A
@@ -15,16 +15,10 @@ MACRO jorel_lsbuf_lh_cmls_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.275 0.785 0.445 1.080 ;
-        RECT 1.525 0.805 1.695 1.080 ;
-        RECT 0.115 1.080 0.445 1.275 ;
-        RECT 1.445 1.080 1.775 1.275 ;
-      LAYER met1 ;
-        RECT 0.215 0.725 0.505 0.905 ;
-        RECT 0.505 0.735 1.465 0.905 ;
-        RECT 1.465 0.735 1.695 1.035 ;
-        RECT 1.695 0.745 1.755 1.035 ;
-        RECT 0.215 0.905 0.505 1.015 ;
+        RECT 0.555 1.080 0.885 1.275 ;
+        RECT 0.385 1.105 0.555 4.165 ;
+        RECT 0.385 4.165 0.895 4.335 ;
+        RECT 0.895 4.165 1.235 4.360 ;
     END
   END A
   PIN VDDL
@@ -41,11 +35,11 @@ MACRO jorel_lsbuf_lh_cmls_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 2.760 0.240 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
     END
     PORT
       LAYER met1 ;
-        RECT 0.000 5.200 2.760 5.680 ;
+        RECT 0.000 5.200 4.140 5.680 ;
     END
   END VGND
   PIN VNB
@@ -53,8 +47,8 @@ MACRO jorel_lsbuf_lh_cmls_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.760 1.000 ;
-        RECT 0.000 4.440 2.760 5.440 ;
+        RECT 0.000 0.000 4.140 1.000 ;
+        RECT 0.000 4.440 4.140 5.440 ;
     END
   END VNB
   PIN VPB
@@ -62,7 +56,7 @@ MACRO jorel_lsbuf_lh_cmls_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 2.950 4.135 ;
+        RECT -0.190 1.305 4.330 4.135 ;
     END
   END VPB
   PIN VPWR
@@ -71,7 +65,7 @@ MACRO jorel_lsbuf_lh_cmls_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 2.760 2.960 ;
+        RECT 0.000 2.480 4.140 2.960 ;
     END
   END VPWR
   PIN X
@@ -79,62 +73,56 @@ MACRO jorel_lsbuf_lh_cmls_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.305 3.140 2.615 3.810 ;
-        RECT 2.305 3.810 2.475 5.025 ;
+        RECT 2.575 3.140 2.745 4.695 ;
+        RECT 2.445 4.695 2.745 5.025 ;
     END
   END X
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 2.760 0.085 ;
-      RECT 0.285 0.085 0.455 0.610 ;
-      RECT 1.805 0.085 1.975 0.610 ;
-      RECT 0.705 0.300 0.875 4.195 ;
-      RECT 1.385 0.300 1.555 0.460 ;
-      RECT 1.095 0.460 1.555 0.630 ;
-      RECT 1.095 0.630 1.265 1.275 ;
-      RECT 2.015 1.080 2.345 1.250 ;
-      RECT 2.015 1.250 2.185 1.615 ;
-      RECT 1.045 1.445 2.015 1.615 ;
-      RECT 0.285 1.515 0.455 2.185 ;
-      RECT 1.045 1.615 1.215 3.020 ;
-      RECT 1.385 1.785 1.555 2.250 ;
-      RECT 2.305 2.110 2.475 2.635 ;
-      RECT 1.385 2.250 1.715 2.420 ;
-      RECT 1.545 2.420 1.715 3.595 ;
-      RECT 0.000 2.635 0.535 2.805 ;
-      RECT 1.885 2.635 2.760 2.805 ;
-      RECT 0.285 2.805 0.455 3.330 ;
-      RECT 1.885 2.805 2.055 3.960 ;
-      RECT 1.045 3.020 1.375 3.190 ;
-      RECT 1.205 3.190 1.375 4.025 ;
-      RECT 0.365 3.505 0.535 4.195 ;
-      RECT 0.205 4.195 0.535 4.365 ;
-      RECT 0.705 4.195 1.455 4.365 ;
-      RECT 1.635 4.195 2.135 4.365 ;
-      RECT 0.745 4.535 0.915 5.140 ;
-      RECT 1.885 4.545 2.055 5.355 ;
-      RECT 0.285 4.830 0.455 5.355 ;
-      RECT 1.205 4.830 1.375 5.355 ;
-      RECT 0.000 5.355 2.760 5.525 ;
+      RECT 0.000 -0.085 4.140 0.085 ;
+      RECT 0.725 0.085 0.895 0.610 ;
+      RECT 1.825 0.085 1.995 0.610 ;
+      RECT 3.245 0.085 3.415 0.610 ;
+      RECT 1.145 0.300 1.315 2.300 ;
+      RECT 2.785 0.300 2.955 0.795 ;
+      RECT 1.745 0.845 2.075 1.015 ;
+      RECT 2.275 0.965 2.785 1.135 ;
+      RECT 3.165 0.965 3.495 1.305 ;
+      RECT 1.315 1.295 1.385 1.465 ;
+      RECT 1.555 1.305 3.755 1.475 ;
+      RECT 1.555 1.475 1.725 3.180 ;
+      RECT 3.585 1.475 3.755 4.195 ;
+      RECT 0.725 1.515 0.895 2.185 ;
+      RECT 2.785 1.645 2.955 2.260 ;
+      RECT 2.325 2.090 2.495 2.420 ;
+      RECT 2.495 2.090 2.785 2.260 ;
+      RECT 3.245 2.110 3.415 2.805 ;
+      RECT 2.235 2.250 2.325 2.420 ;
+      RECT 2.235 2.420 2.405 4.195 ;
+      RECT 0.725 2.635 1.385 2.805 ;
+      RECT 1.895 2.635 2.065 3.330 ;
+      RECT 2.575 2.635 3.245 2.805 ;
+      RECT 2.995 2.805 3.165 3.960 ;
+      RECT 0.975 3.020 1.145 3.180 ;
+      RECT 0.975 3.180 1.725 3.350 ;
+      RECT 1.435 3.350 1.605 5.140 ;
+      RECT 1.815 4.195 2.405 4.365 ;
+      RECT 2.915 4.195 3.755 4.365 ;
+      RECT 2.995 4.545 3.165 5.355 ;
+      RECT 0.975 4.830 1.145 5.355 ;
+      RECT 1.895 4.830 2.065 5.355 ;
+      RECT 0.000 5.355 4.140 5.525 ;
     LAYER met1 ;
-      RECT 1.035 1.045 1.325 1.335 ;
-      RECT 1.095 1.335 1.265 1.725 ;
-      RECT 0.210 1.690 0.850 2.010 ;
-      RECT 1.095 1.725 1.325 1.955 ;
-      RECT 1.325 1.725 1.615 2.015 ;
-      RECT 1.485 3.365 1.635 3.445 ;
-      RECT 1.635 3.365 1.775 4.135 ;
-      RECT 0.365 3.425 1.485 3.445 ;
-      RECT 1.775 3.425 1.805 4.135 ;
-      RECT 0.305 3.445 1.485 3.595 ;
-      RECT 1.485 3.445 1.635 3.655 ;
-      RECT 0.305 3.595 0.595 3.735 ;
-      RECT 1.145 3.795 1.435 4.085 ;
-      RECT 0.745 3.855 1.145 4.025 ;
-      RECT 0.745 4.025 0.915 4.475 ;
-      RECT 1.575 4.135 1.775 4.425 ;
-      RECT 1.775 4.135 1.865 4.425 ;
-      RECT 0.685 4.475 0.975 4.765 ;
+      RECT 2.725 0.565 3.015 0.855 ;
+      RECT 0.530 0.770 2.070 1.090 ;
+      RECT 2.785 0.855 2.955 1.585 ;
+      RECT 2.215 0.905 2.505 1.195 ;
+      RECT 2.215 1.195 2.445 1.465 ;
+      RECT 1.155 1.235 1.445 1.295 ;
+      RECT 1.155 1.295 1.445 1.525 ;
+      RECT 1.445 1.295 2.215 1.465 ;
+      RECT 2.725 1.585 3.015 1.875 ;
+      RECT 0.530 1.690 0.970 2.010 ;
   END
 END jorel_lsbuf_lh_cmls_1
 

@@ -7,7 +7,7 @@ MACRO jorel_lsbuf_lh_en_1
   CLASS CORE ;
   FOREIGN jorel_lsbuf_lh_en_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.220 BY 5.440 ;
+  SIZE 4.140 BY 5.440 ;
   SYMMETRY X Y ;
   SITE jorel_dbl ;
   PIN A
@@ -15,9 +15,9 @@ MACRO jorel_lsbuf_lh_en_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.855 1.080 1.745 1.250 ;
-        RECT 1.745 1.080 2.155 1.275 ;
-        RECT 0.855 1.250 1.235 1.275 ;
+        RECT 0.555 1.080 0.885 1.275 ;
+        RECT 0.385 1.105 0.555 4.335 ;
+        RECT 0.555 4.165 0.885 4.360 ;
     END
   END A
   PIN ISO
@@ -25,7 +25,7 @@ MACRO jorel_lsbuf_lh_en_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.905 4.165 2.235 4.360 ;
+        RECT 2.245 4.165 2.615 4.360 ;
     END
   END ISO
   PIN VDDL
@@ -42,11 +42,11 @@ MACRO jorel_lsbuf_lh_en_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.220 0.240 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
     END
     PORT
       LAYER met1 ;
-        RECT 0.000 5.200 3.220 5.680 ;
+        RECT 0.000 5.200 4.140 5.680 ;
     END
   END VGND
   PIN VNB
@@ -54,8 +54,8 @@ MACRO jorel_lsbuf_lh_en_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 3.220 1.000 ;
-        RECT 0.000 4.440 3.220 5.440 ;
+        RECT 0.000 0.000 4.140 1.000 ;
+        RECT 0.000 4.440 4.140 5.440 ;
     END
   END VNB
   PIN VPB
@@ -63,7 +63,7 @@ MACRO jorel_lsbuf_lh_en_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 3.410 4.135 ;
+        RECT -0.190 1.305 4.330 4.135 ;
     END
   END VPB
   PIN VPWR
@@ -72,7 +72,7 @@ MACRO jorel_lsbuf_lh_en_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 3.220 2.960 ;
+        RECT 0.000 2.480 4.140 2.960 ;
     END
   END VPWR
   PIN X
@@ -80,76 +80,65 @@ MACRO jorel_lsbuf_lh_en_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.775 3.140 2.945 3.640 ;
-        RECT 2.435 3.640 2.615 4.025 ;
-        RECT 2.615 3.640 2.945 3.810 ;
-        RECT 2.315 4.695 2.605 4.865 ;
-        RECT 2.315 4.865 2.485 5.025 ;
+        RECT 3.245 3.140 3.415 4.025 ;
+        RECT 2.785 4.695 3.075 5.025 ;
       LAYER met1 ;
-        RECT 2.375 3.795 2.665 4.085 ;
-        RECT 2.435 4.085 2.605 4.635 ;
-        RECT 2.375 4.635 2.665 4.925 ;
+        RECT 3.185 3.795 3.475 4.085 ;
+        RECT 3.245 4.085 3.415 4.635 ;
+        RECT 2.845 4.635 3.135 4.925 ;
+        RECT 3.135 4.635 3.415 4.865 ;
     END
   END X
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 3.220 0.085 ;
-      RECT 0.935 0.085 1.105 0.610 ;
-      RECT 2.035 0.085 2.205 0.610 ;
-      RECT 0.515 0.300 0.685 2.130 ;
-      RECT 1.615 0.300 1.785 0.845 ;
-      RECT 2.365 1.080 2.695 1.250 ;
-      RECT 2.365 1.250 2.535 1.615 ;
-      RECT 1.275 1.445 2.365 1.615 ;
-      RECT 0.935 1.515 1.105 2.185 ;
-      RECT 1.275 1.615 1.445 3.020 ;
-      RECT 1.615 1.785 1.785 2.420 ;
-      RECT 2.535 2.110 2.705 2.635 ;
-      RECT 0.515 2.130 0.765 2.300 ;
-      RECT 1.785 2.250 2.365 2.420 ;
-      RECT 0.595 2.300 0.765 3.855 ;
-      RECT 2.195 2.420 2.365 3.295 ;
-      RECT 0.000 2.635 0.425 2.805 ;
-      RECT 1.615 2.635 2.025 2.805 ;
-      RECT 2.535 2.635 3.220 2.805 ;
-      RECT 0.255 2.805 0.425 3.330 ;
-      RECT 1.855 2.805 2.025 3.960 ;
-      RECT 1.175 3.020 1.445 3.180 ;
-      RECT 0.935 3.180 1.445 3.190 ;
-      RECT 0.935 3.190 1.345 3.350 ;
-      RECT 2.195 3.295 2.605 3.465 ;
-      RECT 0.935 3.350 1.105 3.685 ;
-      RECT 0.595 3.855 1.095 4.025 ;
-      RECT 1.095 3.855 1.265 4.195 ;
-      RECT 2.865 3.985 3.035 4.195 ;
-      RECT 0.175 4.195 0.505 4.365 ;
-      RECT 0.715 4.195 0.885 5.140 ;
-      RECT 1.095 4.195 1.425 4.365 ;
-      RECT 2.695 4.195 3.035 4.365 ;
-      RECT 0.285 4.365 0.455 4.655 ;
-      RECT 1.855 4.545 2.025 5.355 ;
-      RECT 2.775 4.545 2.945 5.355 ;
-      RECT 0.255 4.830 0.425 5.355 ;
-      RECT 1.175 4.830 1.345 5.355 ;
-      RECT 0.000 5.355 3.220 5.525 ;
+      RECT 0.000 -0.085 4.140 0.085 ;
+      RECT 0.725 0.085 0.895 0.610 ;
+      RECT 1.825 0.085 1.995 0.610 ;
+      RECT 3.245 0.085 3.415 0.610 ;
+      RECT 1.145 0.300 1.315 1.185 ;
+      RECT 2.785 0.300 2.955 0.795 ;
+      RECT 1.745 0.845 2.075 1.015 ;
+      RECT 2.445 0.965 2.785 1.135 ;
+      RECT 3.165 0.965 3.755 1.135 ;
+      RECT 2.445 1.135 2.615 1.355 ;
+      RECT 3.585 1.135 3.755 4.195 ;
+      RECT 1.145 1.185 1.315 2.300 ;
+      RECT 1.315 1.185 2.445 1.355 ;
+      RECT 2.785 1.305 2.955 2.090 ;
+      RECT 0.725 1.515 0.895 2.185 ;
+      RECT 2.325 2.090 2.495 2.420 ;
+      RECT 2.495 2.090 2.955 2.260 ;
+      RECT 3.245 2.110 3.415 2.805 ;
+      RECT 1.985 2.250 2.325 2.420 ;
+      RECT 1.985 2.420 2.155 3.825 ;
+      RECT 0.725 2.635 1.645 2.805 ;
+      RECT 1.645 2.635 1.815 3.330 ;
+      RECT 2.325 2.635 2.495 3.960 ;
+      RECT 2.495 2.635 3.245 2.805 ;
+      RECT 0.725 3.020 0.895 3.350 ;
+      RECT 0.895 3.180 1.355 3.350 ;
+      RECT 1.185 3.350 1.355 5.140 ;
+      RECT 1.355 3.735 1.555 3.905 ;
+      RECT 2.785 3.735 2.955 4.195 ;
+      RECT 1.725 3.825 2.155 3.995 ;
+      RECT 1.725 3.995 1.895 4.195 ;
+      RECT 1.565 4.195 1.895 4.365 ;
+      RECT 2.785 4.195 3.755 4.365 ;
+      RECT 2.325 4.545 2.495 5.355 ;
+      RECT 3.245 4.545 3.415 5.355 ;
+      RECT 0.725 4.830 0.895 5.355 ;
+      RECT 1.645 4.830 1.815 5.355 ;
+      RECT 0.000 5.355 4.140 5.525 ;
     LAYER met1 ;
-      RECT 1.555 0.615 1.845 0.905 ;
-      RECT 1.615 0.905 1.785 1.725 ;
-      RECT 0.530 1.690 1.180 2.010 ;
-      RECT 1.555 1.725 1.845 2.015 ;
-      RECT 2.375 3.235 2.665 3.295 ;
-      RECT 1.305 3.295 2.865 3.465 ;
-      RECT 2.865 3.295 3.035 3.925 ;
-      RECT 0.875 3.455 1.165 3.745 ;
-      RECT 1.305 3.465 1.475 4.565 ;
-      RECT 2.375 3.465 2.665 3.525 ;
-      RECT 0.715 3.515 0.875 3.745 ;
-      RECT 0.715 3.745 0.885 4.135 ;
-      RECT 2.805 3.925 3.095 4.215 ;
-      RECT 0.655 4.135 0.945 4.425 ;
-      RECT 0.225 4.425 0.515 4.565 ;
-      RECT 0.225 4.565 1.475 4.715 ;
-      RECT 0.285 4.715 1.475 4.735 ;
+      RECT 2.725 0.565 3.015 0.855 ;
+      RECT 0.530 0.770 2.070 1.090 ;
+      RECT 2.785 0.855 2.955 1.245 ;
+      RECT 2.725 1.245 3.015 1.535 ;
+      RECT 0.530 1.690 0.970 2.010 ;
+      RECT 1.325 3.675 1.615 3.735 ;
+      RECT 2.725 3.675 3.015 3.965 ;
+      RECT 1.325 3.735 2.725 3.905 ;
+      RECT 1.325 3.905 1.615 3.965 ;
   END
 END jorel_lsbuf_lh_en_1
 

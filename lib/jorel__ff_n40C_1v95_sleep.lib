@@ -36,15 +36,15 @@ library ("jorel__ff_n40C_1v95_sleep") {
     cell ("jorel_clamp0_1") {
         area : 7.5072;
         is_isolation_cell : true;
-        /* sleep cases: a0 9.454 pW, a1 18.74 pW */
-        cell_leakage_power : 0.01873505;
+        /* sleep cases: a0 9.446 pW, a1 18.73 pW */
+        cell_leakage_power : 0.01872737;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.009454263;
+            value : 0.009446447;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.01873505;
+            value : 0.01872737;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -85,15 +85,15 @@ library ("jorel__ff_n40C_1v95_sleep") {
     cell ("jorel_clamp1_1") {
         area : 7.5072;
         is_isolation_cell : true;
-        /* sleep cases: a0 0.2921 pW, a1 9.297 pW */
-        cell_leakage_power : 0.009297414;
+        /* sleep cases: a0 0.2798 pW, a1 9.29 pW */
+        cell_leakage_power : 0.009289631;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.0002920991;
+            value : 0.0002797899;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.009297414;
+            value : 0.009289631;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -132,16 +132,16 @@ library ("jorel__ff_n40C_1v95_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_cmls_1") {
-        area : 15.0144;
+        area : 22.5216;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
-        /* sleep cases: from_a0 9.479 pW, from_a1 9.479 pW */
-        cell_leakage_power : 0.009478814;
+        /* sleep cases: from_a0 9.687 pW, from_a1 9.687 pW */
+        cell_leakage_power : 0.009687282;
         leakage_power () {
             when : "!A";
-            value : 0.009478814;
+            value : 0.009687282;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;
@@ -179,17 +179,17 @@ library ("jorel__ff_n40C_1v95_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_en_1") {
-        area : 17.5168;
+        area : 22.5216;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         is_isolation_cell : true;
-        /* sleep cases: from_a0 9.479 pW, from_a1 9.479 pW */
-        cell_leakage_power : 0.009478752;
+        /* sleep cases: from_a0 9.687 pW, from_a1 9.687 pW */
+        cell_leakage_power : 0.009686697;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.009478752;
+            value : 0.009686697;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;

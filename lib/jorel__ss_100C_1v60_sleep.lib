@@ -36,15 +36,15 @@ library ("jorel__ss_100C_1v60_sleep") {
     cell ("jorel_clamp0_1") {
         area : 7.5072;
         is_isolation_cell : true;
-        /* sleep cases: a0 5.179 pW, a1 6.519 pW */
-        cell_leakage_power : 0.00651912;
+        /* sleep cases: a0 5.174 pW, a1 6.514 pW */
+        cell_leakage_power : 0.006514;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.005178864;
+            value : 0.005173808;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.00651912;
+            value : 0.006514;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -85,15 +85,15 @@ library ("jorel__ss_100C_1v60_sleep") {
     cell ("jorel_clamp1_1") {
         area : 7.5072;
         is_isolation_cell : true;
-        /* sleep cases: a0 9.3 pW, a1 9.269 pW */
-        cell_leakage_power : 0.009299888;
+        /* sleep cases: a0 9.291 pW, a1 9.264 pW */
+        cell_leakage_power : 0.009290992;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.009299888;
+            value : 0.009290992;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.009269456;
+            value : 0.009264368;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -132,16 +132,16 @@ library ("jorel__ss_100C_1v60_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_cmls_1") {
-        area : 15.0144;
+        area : 22.5216;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
-        /* sleep cases: from_a0 13.86 pW, from_a1 13.86 pW */
-        cell_leakage_power : 0.0138635;
+        /* sleep cases: from_a0 18.02 pW, from_a1 18.02 pW */
+        cell_leakage_power : 0.01801574;
         leakage_power () {
             when : "!A";
-            value : 0.0138635;
+            value : 0.01801574;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;
@@ -179,17 +179,17 @@ library ("jorel__ss_100C_1v60_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_en_1") {
-        area : 17.5168;
+        area : 22.5216;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         is_isolation_cell : true;
-        /* sleep cases: from_a0 13.62 pW, from_a1 13.62 pW */
-        cell_leakage_power : 0.01361522;
+        /* sleep cases: from_a0 16.01 pW, from_a1 16.01 pW */
+        cell_leakage_power : 0.0160104;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.01361522;
+            value : 0.0160104;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;

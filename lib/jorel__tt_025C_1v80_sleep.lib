@@ -36,15 +36,15 @@ library ("jorel__tt_025C_1v80_sleep") {
     cell ("jorel_clamp0_1") {
         area : 7.5072;
         is_isolation_cell : true;
-        /* sleep cases: a0 2.763 pW, a1 6.767 pW */
-        cell_leakage_power : 0.006766724;
+        /* sleep cases: a0 2.756 pW, a1 6.76 pW */
+        cell_leakage_power : 0.006760496;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.0027625;
+            value : 0.002756146;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.006766724;
+            value : 0.006760496;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -85,15 +85,15 @@ library ("jorel__tt_025C_1v80_sleep") {
     cell ("jorel_clamp1_1") {
         area : 7.5072;
         is_isolation_cell : true;
-        /* sleep cases: a0 0.364 pW, a1 4.261 pW */
-        cell_leakage_power : 0.004260978;
+        /* sleep cases: a0 0.3536 pW, a1 4.254 pW */
+        cell_leakage_power : 0.004254257;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.0003640302;
+            value : 0.0003536143;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.004260978;
+            value : 0.004254257;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -132,16 +132,16 @@ library ("jorel__tt_025C_1v80_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_cmls_1") {
-        area : 15.0144;
+        area : 22.5216;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
-        /* sleep cases: from_a0 2.886 pW, from_a1 2.886 pW */
-        cell_leakage_power : 0.002885837;
+        /* sleep cases: from_a0 2.96 pW, from_a1 2.96 pW */
+        cell_leakage_power : 0.002959543;
         leakage_power () {
             when : "!A";
-            value : 0.002885837;
+            value : 0.002959543;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;
@@ -179,17 +179,17 @@ library ("jorel__tt_025C_1v80_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_en_1") {
-        area : 17.5168;
+        area : 22.5216;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         is_isolation_cell : true;
-        /* sleep cases: from_a0 2.879 pW, from_a1 2.878 pW */
-        cell_leakage_power : 0.002878675;
+        /* sleep cases: from_a0 2.953 pW, from_a1 2.953 pW */
+        cell_leakage_power : 0.002952668;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.002878675;
+            value : 0.002952668;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;

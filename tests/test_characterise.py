@@ -244,7 +244,6 @@ def test_figures_of_a_clean_run(tmp_path):
 
     # leakage: 1 pA from each of VPWR and VPB at 1.8 V
     assert clamp.leakage["A&!ISO"] == pytest.approx(3.6e-12)
-    assert clamp.sleep == {"!A&ISO": pytest.approx(3.6e-12), "A&ISO": pytest.approx(3.6e-12)}
 
     # energy by hand: 20 fC at 1.8 V is 36 fJ, less leakage over the window,
     # less C V^2 on the rising edge only
@@ -276,16 +275,17 @@ def test_output_just_past_its_settling_limit_fails(tmp_path):
         figures.compute(session, values, grids)
 
 
-def test_seeded_point_just_past_its_drift_limit_fails(tmp_path):
-    cell, session = _session(tmp_path)
-    grids = {name: grid[0] for name, grid in GRID.items()}
-    values = _values(cell, session)
-    key = next(key for key in session.expected if key.startswith("sleep.op_g17") and key.endswith(".out"))
-    values[key] = figures.SEED_DRIFT * 0.99
-    figures.compute(session, values, grids)
-    values[key] = figures.SEED_DRIFT * 1.01
-    with pytest.raises(FigureError, match="seeded"):
-        figures.compute(session, values, grids)
+def test_sleep_state_keeps_its_worst_history_in_both_orders():
+    cell = plan("jorel_lsbuf_lh_cmls_1")
+    state = (("A", False),)
+    for first, second in ((2e-12, 7e-12), (7e-12, 2e-12)):
+        cells = {}
+        figures.add_sleep(cells, cell, "tt", "from_a0", state, [first, 1e-12])
+        figures.add_sleep(cells, cell, "tt", "from_a1", state, [second])
+        result = cells["jorel_lsbuf_lh_cmls_1"]
+        assert result.sleep == {"!A": 7e-12}
+        assert result.sleep_cases == {"from_a0": max(first, 1e-12), "from_a1": second}
+        assert result.sleep_states["from_a0"] == sorted([first, 1e-12])
 
 
 def test_leakage_state_at_the_wrong_rail_fails(tmp_path):
@@ -302,7 +302,7 @@ def test_unresolved_leakage_fails(tmp_path):
     cell, session = _session(tmp_path)
     values = _values(cell, session)
     for key in session.expected:
-        if key.startswith("sleep.g17") and key.endswith(".VPB"):
+        if key.startswith(("leak.g17", "leak.g18")) and key.endswith(".VPB"):
             values[key] = -2e-12
     with pytest.raises(FigureError, match="unresolved"):
         figures.compute(session, values, {name: grid[0] for name, grid in GRID.items()})
@@ -375,15 +375,14 @@ def test_vddl_current_counts_at_its_level(tmp_path):
     session = deck.build(TT, [cell], {cell.cell: netlist.read(cell.cell, tmp_path)}, grids)
     values = _values(cell, session)
 
-    # 2 pA leaves the cell into VDDL, both awake and asleep
+    # 2 pA leaves the cell into VDDL
     for key in session.expected:
         if key.endswith(".VDDL") and not key.startswith("arc"):
             values[key] = 2e-12
     result = figures.compute(session, values, {cell.grid_cell: grids[cell.grid_cell][0]})["jorel_lsbuf_lh_cmls_1"]
 
-    # awake, VDDL at 1.2 V takes power back; asleep it sits at 0 V and takes none
+    # awake, VDDL at 1.2 V takes power back
     assert result.leakage["A"] == pytest.approx(2 * 1e-12 * 1.8 - 2e-12 * 1.2)
-    assert result.sleep["!A"] == pytest.approx(2 * 1e-12 * 1.8)
 
 
 def test_missing_kit_spice_set_up(tmp_path, monkeypatch):

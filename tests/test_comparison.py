@@ -2,6 +2,7 @@
 # test_comparison.py         Kit comparison from bench logs
 # =============================================================================
 
+import re
 import shutil
 from pathlib import Path
 
@@ -14,19 +15,29 @@ from jorel.study.comparison import Cell, ComparisonError, Figure, NOT_RESOLVED
 
 CASES = Path(__file__).parent / "cases" / "comparison"
 TT = corners.Corner("tt", "tt", 1.8, 25.0, 1.2)
-CELL = Cell("nokit_cell_1", ("nokit_kit_a", "nokit_kit_b"), ("a0", "a1"), ("sleep.hold_mv", "sequence.vddl_ua"))
-LOGS = {"sleep": "sleep_run.txt", "swing": "swing_run.txt", "delay": "delay_run.txt", "sequence": "sequence_run.txt"}
+CELL  = Cell("nokit_cell_1", ("nokit_kit_a", "nokit_kit_b"), ("a0", "a1"),
+             ("sleep.hold_mv", "sequence.vddl_ua"), True)
+CLAMP = Cell("nokit_clamp_1", ("nokit_kit_a",), ("a0", "a1"), ("sleep.hold_mv",), False)
+
+# case and log file of each bench
+LOGS = {
+    "sleep":    ("sleep_command.txt", "command.log"),
+    "swing":    ("swing_run.txt",     "run.log"),
+    "delay":    ("delay_run.txt",     "run.log"),
+    "sequence": ("sequence_run.txt",  "run.log"),
+}
 
 
-def run_folder(tmp_path, **cases):
-    """A signoff run folder at tt whose bench logs are the named cases."""
+def run_folder(tmp_path, corner="tt", **cases):
+    """A signoff run folder whose bench logs are the named cases."""
     folder = tmp_path / "jorel"
-    for bench, case in dict(LOGS, **cases).items():
+    for bench, (case, log) in LOGS.items():
+        case = cases.get(bench, case)
         if case is None:
             continue
-        target = folder / "spec" / bench / "tt"
+        target = folder / "spec" / bench / corner
         target.mkdir(parents=True)
-        shutil.copy(CASES / case, target / "run.log")
+        shutil.copy(CASES / case, target / log)
     folder.mkdir(exist_ok=True)
     return folder
 
@@ -36,14 +47,32 @@ def tables(folder):
     return {table.title: table for table in comparison.collect(run, ["tt"], [CELL], CASES, CASES / "nokit_kit.lef")}
 
 
+def sleep_tables(folder, cells=(CELL, CLAMP), corner="tt"):
+    return {table.title: table for table in comparison.sleep_tables(comparison.Run(folder), [corner], cells)}
+
+
 def write(folder, out):
     return comparison.write(folder, out, [CELL], [TT], CASES, CASES / "nokit_kit.lef")
 
 
-def row(table, label=""):
-    found = [figures for _, second, figures in table.rows if second == label]
+def row(table, label="", cell=CELL.name):
+    found = [figures for first, second, figures in table.rows if first == cell and second == label]
     assert len(found) == 1
     return found[0]
+
+
+def values(figures):
+    return [figure.value for figure in figures]
+
+
+def section(text, title):
+    """A numbered section of the document, up to the next."""
+    return re.split(r"\n\d+\. [A-Z]", text.split(f". {title}\n", 1)[1], maxsplit=1)[0]
+
+
+def words(text, first):
+    """The words of each line of text that starts with first."""
+    return [line.split() for line in text.splitlines() if line.startswith(first)]
 
 
 # -----------------------------------------------------------------------------
@@ -62,8 +91,8 @@ def test_ratios_of_the_tables_are_ours_over_the_kit(tmp_path):
     assert row(found["Leakage with VDDL on"], "A = 0")[2].value == pytest.approx(0.25)
     assert row(found["Leakage with VDDL on"], "A = 1")[2].value == pytest.approx(3.0)
 
-    assert row(found["Sleep leakage, each state"], "A = 0")[2].value == pytest.approx(0.2)
-    assert row(found["Sleep leakage, each state"], "A = 1")[2].value == pytest.approx(4.0)
+    assert row(found["Sleep leakage, each history"], "A = 0")[2].value == pytest.approx(0.2)
+    assert row(found["Sleep leakage, each history"], "A = 1")[2].value == pytest.approx(4.0)
     assert row(found["Switching energy"])[2].value == pytest.approx(2.5)
 
     # 7.5072 um2 against 7.5072 + 2.5024 um2
@@ -76,7 +105,117 @@ def test_printed_ratios_are_kept(tmp_path):
 
     # the bench's per-edge ratio, not the quotient of the worst delays (0.75)
     assert [figure.value for figure in row(found["Delay"])] == pytest.approx([150.0, 200.0, 1.25])
-    assert [figure.value for figure in row(found["Sleep leakage, worse state"])] == pytest.approx([6.0, 7.5, 0.8])
+    assert [figure.value for figure in row(found["Sleep leakage"])] == pytest.approx([6.0, 1.2, 5.0])
+
+
+# -----------------------------------------------------------------------------
+# Sleep bench
+# -----------------------------------------------------------------------------
+
+def test_sleep_figures_are_read_from_the_command_log(tmp_path):
+    folder = run_folder(tmp_path, "ff", sleep="sleep_ff_command.txt", swing=None, delay=None, sequence=None)
+
+    # a run.log left beside it by the sleep deck must not be read
+    shutil.copy(CASES / "sleep_command.txt", folder / "spec" / "sleep" / "ff" / "run.log")
+    found = sleep_tables(folder, comparison.CELLS, "ff")
+
+    worst = found["Sleep leakage"]
+    assert values(row(worst, cell="jorel_clamp0_1")) == pytest.approx([18.7274, 18.73, 0.99986])
+    assert values(row(worst, cell="jorel_clamp1_1")) == pytest.approx([9.28963, 9.2897, 0.999993])
+    ours, kit, ratio = row(worst, cell="jorel_lsbuf_lh_cmls_1")
+    assert ours.reason == "jorel_lsbuf_lh_cmls_1_leak_a1_pw is not printed"
+    assert kit.name == "jorel_lsbuf_lh_cmls_1_kit_low_pw"
+    assert kit.reason.startswith("jorel_lsbuf_lh_cmls_1's kit: no stable state is resolved (8.441e-12 W")
+    assert not ratio.resolved
+
+    each = found["Sleep leakage, each history"]
+    assert row(each, "A = 1", "jorel_lsbuf_lh_en_1")[0].value == pytest.approx(9.68713)
+    assert values(row(each, "A = 0", "jorel_clamp1_1")) == pytest.approx([0.279788, 0.279804, 0.279788 / 0.279804])
+
+    states = found["Stable sleep states"]
+    assert values(row(states, "A = 0", "jorel_lsbuf_lh_cmls_1")) == [2, 1]
+    assert values(row(states, "A = 1", "jorel_lsbuf_lh_en_1")) == [2, 1]
+    assert values(row(states, "A = 1", "jorel_clamp0_1")) == [1, 1]
+
+    shifters = found["Kit shifter states"]
+    assert [cell for cell, _, _ in shifters.rows] == ["jorel_lsbuf_lh_cmls_1", "jorel_lsbuf_lh_en_1"]
+    assert [figure.name for figure in shifters.unresolved] == [
+        "jorel_lsbuf_lh_cmls_1_kit_low_pw", "jorel_lsbuf_lh_cmls_1_kit_leak_pw",
+        "jorel_lsbuf_lh_en_1_kit_low_pw", "jorel_lsbuf_lh_en_1_kit_leak_pw"]
+
+
+def test_missing_sleep_command_log_fails_naming_it(tmp_path):
+    folder = run_folder(tmp_path, sleep=None)
+    stale = folder / "spec" / "sleep" / "tt"
+    stale.mkdir(parents=True)
+    shutil.copy(CASES / "sleep_command.txt", stale / "run.log")
+
+    with pytest.raises(ComparisonError, match=r"cannot read .*spec/sleep/tt/command\.log"):
+        write(folder, tmp_path / "out.rst")
+    assert not (tmp_path / "out.rst").exists()
+
+
+def test_shifter_is_set_against_the_kits_lowest_state_and_a_clamp_against_its_worst(tmp_path):
+    found = sleep_tables(run_folder(tmp_path))
+
+    # the shifter's kit prints 1.2 pW lowest and 7.5 pW worst
+    ours, kit, ratio = row(found["Sleep leakage"])
+    assert kit.name == "nokit_cell_1_kit_low_pw"
+    assert values([ours, kit, ratio]) == pytest.approx([6.0, 1.2, 5.0])
+
+    # the clamp prints no kit_low_pw, as the bench does
+    ours, kit, ratio = row(found["Sleep leakage"], cell="nokit_clamp_1")
+    assert kit.name == "nokit_clamp_1_kit_leak_pw"
+    assert values([ours, kit, ratio]) == pytest.approx([4.5, 6.0, 0.75])
+
+    shifters = found["Kit shifter states"]
+    assert shifters.columns == ("lowest", "worst")
+    assert [cell for cell, _, _ in shifters.rows] == ["nokit_cell_1"]
+    assert values(row(shifters)) == pytest.approx([1.2, 7.5])
+
+
+def test_stable_states_are_counted_as_printed(tmp_path):
+    folder = run_folder(tmp_path)
+    states = sleep_tables(folder)["Stable sleep states"]
+    assert states.columns == ("ours", "kit")
+    assert values(row(states, "A = 0")) == [2, 3]
+    assert values(row(states, "A = 1")) == [1, 1]
+    assert values(row(states, "A = 1", "nokit_clamp_1")) == [1, 2]
+
+    # whole numbers under ours and kit, with no ratio
+    text = section(write(folder, tmp_path / "out.rst").read_text(), "Stable sleep states")
+    assert words(text, "cell") == [["cell", "state", "ours", "kit"]]
+    assert words(text, "nokit_cell_1") == [["nokit_cell_1", "A", "=", "0", "2", "3"]]
+    assert words(text, "..") == [["..", "tt"], ["..", "A", "=", "1", "1", "1"]]
+
+
+@pytest.mark.parametrize("line, shown", [("nokit_cell_1_states_a0 = 1.5", "1.5"),
+                                         ("nokit_cell_1_kit_states_a1 = -1", "-1")])
+def test_a_count_of_states_that_is_not_whole_fails(tmp_path, line, shown):
+    folder = run_folder(tmp_path)
+    log = folder / "spec" / "sleep" / "tt" / "command.log"
+    name = line.split()[0]
+    log.write_text(re.sub(rf"^{name} = .*$", line, log.read_text(), flags=re.M))
+
+    with pytest.raises(ComparisonError, match=f"{name} at tt is {shown}, not a number of states"):
+        write(folder, tmp_path / "out.rst")
+
+
+def test_not_printed_kit_low_of_a_shifter_is_not_resolved(tmp_path):
+    folder = run_folder(tmp_path, sleep="sleep_kit_low_not_printed_command.txt")
+    text = write(folder, tmp_path / "out.rst").read_text()
+
+    # no worst state of the kit in its place
+    sleep = section(text, "Sleep leakage")
+    assert words(sleep, "nokit_cell_1") == [["nokit_cell_1", "6.00", "not", "resolved", "not", "resolved"]]
+    assert ("``nokit_cell_1_kit_low_pw`` at tt, not printed because nokit_cell_1's kit: no stable state is "
+            "resolved (8.441e-12 W at gmin 1e-17, 3.381e-12 W at gmin 1e-19)" in " ".join(sleep.split()))
+    assert ("``nokit_cell_1_leak_ratio`` at tt, not printed because nokit_cell_1_kit_low_pw is not printed"
+            in " ".join(sleep.split()))
+
+    shifters = section(text, "Kit shifter states")
+    assert words(shifters, "cell") == [["cell", "lowest", "worst"]]
+    assert words(shifters, "nokit_cell_1") == [["nokit_cell_1", "not", "resolved", "7.50"]]
 
 
 # -----------------------------------------------------------------------------
@@ -117,8 +256,8 @@ def test_missing_figure_fails(tmp_path):
 
 
 def test_garbled_line_fails(tmp_path):
-    folder = run_folder(tmp_path, sleep="sleep_garbled_run.txt")
-    with pytest.raises(ComparisonError, match=r"run.log:24: unreadable figure line 'x = abc'"):
+    folder = run_folder(tmp_path, sleep="sleep_garbled_command.txt")
+    with pytest.raises(ComparisonError, match=r"sleep/tt/command.log:11: unreadable figure line 'x = abc'"):
         write(folder, tmp_path / "out.rst")
 
 

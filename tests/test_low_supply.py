@@ -101,6 +101,8 @@ def test_shifter_classes(cell):
     assert found["A_N_pmos"] == ("contention", 0.42)
     assert found["A_H_pmos"] == ("pull-up", 0.42)
     assert found["X_N_keep_nmos"] == ("pull-down", 0.42)
+    assert found["A_H_keep_nmos"] == ("pull-down", 0.42)
+    assert found["VDDL_nmos"] == ("pull-down", 0.42)
     assert found["X_N_out_pmos"] == ("output", 1.0)
     assert {device.model for device in devices if device.band == "p"} == {"pfet_01v8_hvt"}
 

@@ -37,7 +37,7 @@ def simulate(tmp_path, corner, lines, measures):
         "* second simulation of the sleep view",
         f".lib {library} {corner.process}",
         f".temp {corner.temp:g}",
-        ".option gmin=1e-15 method=gear itl1=2000",
+        ".option method=gear itl1=2000",
         *lines,
         ".control",
         *measures,
@@ -61,7 +61,8 @@ def simulate(tmp_path, corner, lines, measures):
 def test_clamp0_sleep_states_against_a_plain_operating_point(tmp_path):
     corner = corners.read()["tt"]
     netlist = BUILD / "extracted" / "jorel_clamp0_1.spice"
-    lines = [f".include {netlist}", f"Vhigh high 0 {corner.vdd}"]
+    lines = [f".include {netlist}", ".option abstol=1e-18 vntol=1e-9 reltol=1e-5 gmin=1e-17",
+             f"Vhigh high 0 {corner.vdd}"]
     for state, level in (("a0", 0), ("a1", corner.vdd)):
         lines += [f"Va_{state} a_{state} 0 {level}", f"Vp_{state} p_{state} high 0", f"Vb_{state} b_{state} high 0",
                   f"x{state} a_{state} high 0 0 b_{state} p_{state} o_{state} jorel_clamp0_1"]
@@ -78,39 +79,43 @@ def test_clamp0_sleep_states_against_a_plain_operating_point(tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Shifter: the worse history from the end of a long transient
+# Shifter: the worst state from the end of a long transient of each history
 # -----------------------------------------------------------------------------
 
-# The characteriser seeds an operating point from the transient's end; here
-# the figure is the supply current after 10 s of the same entry into sleep.
-# VDDL is then at 0 V, so it draws no power.
+# The view holds the worst stable state that the seeds find. With a keeper on
+# each latch node, the two histories end in the two states, so a plain 10 s
+# transient of each at the sleep tolerances gives both. VDDL is then at 0 V,
+# so it draws no power.
 def test_cmls_sleep_view_against_the_end_of_a_transient(tmp_path):
     corner = corners.read()["ss"]
     netlist = BUILD / "extracted" / "jorel_lsbuf_lh_cmls_1.spice"
     down = f"pwl(0 {corner.vddl} 20n {corner.vddl} 30n 0)"
     lines = [
         f".include {netlist}",
+        ".option abstol=1e-18 vntol=1e-9 reltol=1e-5 gmin=1e-17",
         f"Vhigh high 0 {corner.vdd}",
-        f"Va a 0 {down}",
+        f"Va1 a1 0 {down}",
         f"Vd d 0 {down}",
-        "Vl l d 0",
-        "Vp p high 0",
-        "Vb b high 0",
-        "x1 a l 0 0 b p o jorel_lsbuf_lh_cmls_1",
-        "Co o 0 5f",
-        ".tran 1n 10 0 0.5",
     ]
-    measures = [
-        "run",
-        "meas tran current_p find i(vp) at=9.99",
-        "meas tran current_b find i(vb) at=9.99",
-        f"let total = -(current_p + current_b) * {corner.vdd} * 1e12",
-        'echo "figure total $&total"',
-        "meas tran out find v(o) at=9.99",
-        'echo "figure out $&out"',
-    ]
+    for history, node in (("0", "0"), ("1", "a1")):
+        lines += [f"Vl{history} l{history} d 0", f"Vp{history} p{history} high 0", f"Vb{history} b{history} high 0",
+                  f"x{history} {node} l{history} 0 0 b{history} p{history} o{history} jorel_lsbuf_lh_cmls_1",
+                  f"Co{history} o{history} 0 5f"]
+    lines.append(".tran 1n 10 0 1m")
+    measures = ["run"]
+    for history in ("0", "1"):
+        measures += [
+            f"meas tran current_p{history} find i(vp{history}) at=9.99",
+            f"meas tran current_b{history} find i(vb{history}) at=9.99",
+            f"let total{history} = -(current_p{history} + current_b{history}) * {corner.vdd} * 1e12",
+            f'echo "figure total{history} $&total{history}"',
+            f"meas tran out{history} find v(o{history}) at=9.99",
+            f'echo "figure out{history} $&out{history}"',
+        ]
     simulated = simulate(tmp_path, corner, lines, measures)
     view = sleep_leakage(corner, "jorel_lsbuf_lh_cmls_1")
 
-    assert abs(simulated["out"]) < 0.01
-    assert view["!A"] == pytest.approx(simulated["total"], rel=0.05)
+    # X keeps A's last value, each at its rail
+    assert abs(simulated["out0"]) < 0.01
+    assert abs(simulated["out1"] - corner.vdd) < 0.01
+    assert view["!A"] == pytest.approx(max(simulated["total0"], simulated["total1"]), rel=0.05)

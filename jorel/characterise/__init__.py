@@ -2,24 +2,19 @@
 # __init__.py                Characterisation of the extracted cells
 # =============================================================================
 
-import os
+import json
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import corners as corner_table
-from . import deck, figures, netlist
+from . import deck, figures, netlist, sleep
+from . import ngspice as runner
 from .plan import plan as plan_cell
 
 # a session that runs longer than this has hung
 TIMEOUT_S = 1200
 
-# Log words of a run that went wrong, though ngspice exits 0. A failed gmin
-# or source stepping is only a note when a later method converges, and a
-# seeded point that converged elsewhere is caught by its figures.
-FAILURES = ("error", "failed", "aborted", "too small", "singular", "no convergence", "iteration limit")
-NOTES = ("gmin stepping failed", "source stepping failed")
 
 
 class CharacteriseError(Exception):
@@ -47,21 +42,10 @@ def run_session(session, folder, ngspice="ngspice"):
     for name, text in session.files.items():
         (folder / name).write_text(text)
     (folder / ".spiceinit").write_text(spice_init())
-    if shutil.which(ngspice) is None:
-        raise CharacteriseError(f"{ngspice} is not installed")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "session.log", "w") as log:
-        try:
-            process = subprocess.run([ngspice, "-b", deck.MAIN], cwd=folder, stdout=log,
-                                     stderr=subprocess.STDOUT, env=environment, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise CharacteriseError(f"corner {session.corner.name}: ngspice ran past {TIMEOUT_S} s") from None
-    text = (folder / "session.log").read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines()
-              if any(word in line.lower() for word in FAILURES) and not any(note in line.lower() for note in NOTES)]
-    if process.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit status {process.returncode}"
-        raise CharacteriseError(f"corner {session.corner.name}: ngspice failed ({first}); see {folder / 'session.log'}")
+    try:
+        runner.batch(folder, deck.MAIN, f"corner {session.corner.name}", TIMEOUT_S, ngspice)
+    except runner.NgspiceError as error:
+        raise CharacteriseError(str(error)) from None
     results = folder / deck.RESULTS
     if not results.is_file():
         raise CharacteriseError(f"corner {session.corner.name}: ngspice wrote no {results}")
@@ -71,8 +55,81 @@ def run_session(session, folder, ngspice="ngspice"):
         raise CharacteriseError(f"corner {session.corner.name}: {error}") from None
 
 
-def characterise(cells, corner_names, extracted, work, jobs=3, log=print):
-    """{corner: {cell: CellFigures}} for the cells at the corners, one ngspice session per corner."""
+def sleep_cell(plan, extracted, devices=True):
+    """The sleep view of a cell of ours: its ports' roles and its latch, by extracted name."""
+    roles = {}
+    for port in extracted.ports:
+        if port in plan.inputs:
+            roles[port] = "iso" if port == plan.isolation else "low" if port in plan.low_inputs else "high"
+        elif port == plan.output:
+            roles[port] = "out"
+        elif port in ("VGND", "VNB"):
+            roles[port] = "VGND"
+        elif port in ("VPWR", "VPB", "VDDL"):
+            roles[port] = port
+        else:
+            raise CharacteriseError(f"{plan.cell}: port {port} of the extracted netlist is not in the cell table")
+    by_lower = {net.lower(): net for net in extracted.internal}
+    missing = [net for net in plan.latch if net.lower() not in by_lower]
+    if missing:
+        raise CharacteriseError(f"{plan.cell}: the latch net {missing[0]} is not in {extracted.path}")
+    latch = tuple(by_lower[net.lower()] for net in plan.latch)
+    return sleep.Cell(plan.cell, extracted.ports, extracted.internal, roles, latch,
+                      extracted.transistors if devices else ())
+
+
+def sleep_cases(plan, extracted, corner):
+    """[(case, (name, state, history))] of one cell at one corner."""
+    cell = sleep_cell(plan, extracted)
+    found = []
+    for entry in plan.sleep:
+        name, state, prior = entry
+        value = dict(prior)[plan.low_inputs[0]] if plan.low_inputs else dict(state)[plan.inputs[0]]
+        found.append((sleep.case(f"{plan.cell}.{corner.name}.{name}", [cell], corner.vdd, corner.vddl, value), entry))
+    return found
+
+
+def sleep_header(corner, paths):
+    library = corner_table.pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    return [f".lib {library} {corner.process}", f".temp {corner.temp:g}",
+            *(f".include {Path(path).resolve()}" for path in paths)]
+
+
+def points(case, found, corner, entry):
+    """Operating points of the stable states, as jorel check-sleep-nodes reads them."""
+    one = case.parts[0]
+    listed = []
+    for number, state in enumerate(found):
+        nodes = {port: (0.0 if node == "0" else state.nodes[node]) for port, node in one.nets.items()}
+        nodes.update({net: state.nodes[one.node(net)] for net in one.internal})
+        devices = {device: {"vth": state.vth[(one.name, device)]} for device, _ in one.devices}
+        watts = sleep.drawn(state, case.parts)[sleep.GMINS[0]]
+        listed.append({"corner": corner.name, "case": entry[0], "state": number, "seeds": state.seeds,
+                       "watts": watts, "nodes": nodes, "devices": devices})
+    return listed
+
+
+def write_points(folder, plans, found):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for plan in plans:
+        entries = found.get(plan.cell, [])
+        document = {
+            "cell": plan.cell,
+            "generator": "jorel characterise, the stable sleep states of each corner and case",
+            "rails": sorted(set(plan.inputs) | set(plan.supplies)),
+            "outputs": [plan.output],
+            "points": entries,
+        }
+        (folder / f"{plan.cell}.json").write_text(json.dumps(document, indent=1) + "\n")
+
+
+def characterise(cells, corner_names, extracted, work, jobs=None, log=print):
+    """{corner: {cell: CellFigures}} for the cells at the corners.
+
+    One ngspice session per corner takes the leakage states and the arcs, and
+    one run per sleep case finds its stable states, all on one thread each and
+    as many at once as jobs allows."""
     table = corner_table.read()
     unknown = [name for name in corner_names if name not in table]
     if unknown:
@@ -85,6 +142,7 @@ def characterise(cells, corner_names, extracted, work, jobs=3, log=print):
 
     sessions = {}
     grids_by_corner = {}
+    sleep_jobs = []
     for name in corner_names:
         corner = table[name]
         try:
@@ -93,15 +151,51 @@ def characterise(cells, corner_names, extracted, work, jobs=3, log=print):
             raise CharacteriseError(str(error)) from None
         grids_by_corner[name] = {cell: slews for cell, (slews, _) in grids.items()}
         sessions[name] = deck.build(corner, plans, netlists, grids)
+        for plan in plans:
+            header = sleep_header(corner, [netlists[plan.cell].path])
+            try:
+                for case, entry in sleep_cases(plan, netlists[plan.cell], corner):
+                    sleep_jobs.append((plan, corner, entry, case, header))
+            except sleep.SleepError as error:
+                raise CharacteriseError(str(error)) from None
+
+    init = spice_init()
 
     def one(name):
         log(f"corner {name}: {len(sessions[name].expected)} figures")
-        values = run_session(sessions[name], Path(work) / name)
+        return run_session(sessions[name], Path(work) / name)
+
+    def asleep(job):
+        _, corner, _, case, header = job
         try:
-            return name, figures.compute(sessions[name], values, grids_by_corner[name])
+            return sleep.run(case, header, Path(work) / "sleep" / case.name, init)
+        except sleep.SleepError as error:
+            raise CharacteriseError(str(error)) from None
+
+    # the corner sessions are the longest, so they start first
+    with ThreadPoolExecutor(max_workers=max(1, jobs or sleep.cores())) as pool:
+        corner_runs = {name: pool.submit(one, name) for name in corner_names}
+        sleep_runs = [pool.submit(asleep, job) for job in sleep_jobs]
+        values = {name: run.result() for name, run in corner_runs.items()}
+        slept = [run.result() for run in sleep_runs]
+
+    done = {}
+    for name in corner_names:
+        try:
+            done[name] = figures.compute(sessions[name], values[name], grids_by_corner[name])
         except figures.FigureError as error:
             raise CharacteriseError(f"corner {name}: {error}") from None
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        done = dict(pool.map(one, corner_names))
-    return {name: done[name] for name in corner_names}, table
+    found = {}
+    for (plan, corner, entry, case, _), result in zip(sleep_jobs, slept):
+        label = f"{plan.cell} sleep {entry[0]} at {corner.name}"
+        try:
+            kept = sleep.stable(sleep.states(case, result), label)
+            sleep.worst(kept, case.parts, label)
+            powers = [sleep.drawn(state, case.parts)[sleep.GMINS[0]] for state in kept]
+        except sleep.SleepError as error:
+            raise CharacteriseError(str(error)) from None
+        figures.add_sleep(done[corner.name], plan, corner.name, entry[0], entry[1], powers)
+        found.setdefault(plan.cell, []).extend(points(case, kept, corner, entry))
+    write_points(Path(work) / "points", plans, found)
+    return done, table

@@ -8,10 +8,8 @@ from dataclasses import dataclass, field
 from .corners import pdk_root
 
 # Leakage is taken at 1e-15 where a hundredfold smaller gmin moves it less
-# than 5%, else at 1e-16 against 1e-18. The seeded sleep points stop at
-# 1e-17, because at 1e-18 and -40 C ngspice drops the seed for its
-# transient fallback and finds the other latch state.
-GMINS = {"leak": (1e-15, 1e-16, 1e-17, 1e-18), "sleep": (1e-15, 1e-17)}
+# than 5%, else at 1e-16 against 1e-18.
+GMINS = {"leak": (1e-15, 1e-16, 1e-17, 1e-18)}
 
 
 def tag(gmin):
@@ -29,11 +27,6 @@ SETTLE_NS_PER_PF = 50.0
 
 # input ramps start here; each edge gets a window of its own
 START_NS = 0.2
-
-# sleep entry: ISO first, then VDDL and the low-domain inputs ramp down
-ISO_NS = (10.0, 10.1)
-DOWN_NS = (20.0, 30.0)
-SLEEP_S = 10.0
 
 MAIN_OPTIONS = "itl1=2000 method=gear vntol=1e-9 pivrel=1e-2"
 
@@ -68,7 +61,6 @@ class Session:
     expected: list = field(default_factory=list)     # keys the results must hold
     arcs:     dict = field(default_factory=dict)     # group -> [ArcRun]
     leakage:  list = field(default_factory=list)     # (plan, state, Instance)
-    sleep:    list = field(default_factory=list)     # (plan, case, Instance)
     windows:  dict = field(default_factory=dict)     # (group, slew index) -> (t1, t2, stop) in ns
 
 
@@ -154,19 +146,6 @@ def _header(title, corner, plans, netlists):
     return lines
 
 
-def _ops(control, instances, prefix, extra):
-    """Operating points at each gmin, with the supply currents of every instance."""
-    for gmin in GMINS[prefix]:
-        control.lines += [f"option gmin={gmin:g}", "op"]
-        for instance in instances:
-            for supply, source in instance.senses.items():
-                control.emit(f"{prefix}.{tag(gmin)}.{instance.name}.{supply}", f"{source}#branch")
-            for key, node in extra(instance, tag(gmin)):
-                control.emit(key, f"v({node})")
-        control.lines.append("destroy all")
-    control.lines.append(f"option gmin={GMINS[prefix][0]:g}")
-
-
 def _op_figures(control, instances, prefix):
     for instance in instances:
         for supply, source in instance.senses.items():
@@ -174,88 +153,39 @@ def _op_figures(control, instances, prefix):
         control.emit(f"{prefix}.{instance.name}.out", f"v(o_{instance.name})")
 
 
-def _sleep_nodes(instance):
+def _seeded_nodes(instance):
     return [(net, f"x{instance.name}.{net}") for net in instance.internal] + [("out", f"o_{instance.name}")]
 
 
 def build(corner, plans, netlists, grids):
-    """Every leakage state, every sleep case and every arc at every grid point of one corner."""
+    """Every leakage state and every arc at every grid point of one corner."""
     session = Session(corner)
     control = _Control()
 
     # A seeded point at small gmin needs more Newton steps than the default
     # allows; without them ngspice falls back to gmin stepping and drops the
-    # seed. Gear keeps nodes between off devices from ringing at 0.5 s steps.
-    main = _header(f"jorel characterise, sleep, corner {corner.name}", corner, plans, netlists)
+    # seed.
+    main = _header(f"jorel characterise, leakage, corner {corner.name}", corner, plans, netlists)
     main.insert(4, f".option {MAIN_OPTIONS}")
-    leakage = _header(f"jorel characterise, leakage, corner {corner.name}", corner, plans, netlists)
-    leakage.insert(4, f".option {MAIN_OPTIONS}")
 
     # leakage in every input state, VDDL on
     for plan in plans:
         for state in plan.states:
             inputs = {pin: _static_node(plan, pin, value) for pin, value in state}
-            instance = _instance(leakage, plan, netlists[plan.cell], f"k{len(session.leakage)}", inputs, "vddl")
+            instance = _instance(main, plan, netlists[plan.cell], f"k{len(session.leakage)}", inputs, "vddl")
             session.leakage.append((plan, state, instance))
-            for net, node in _sleep_nodes(instance):
-                leakage.append(f".param seed_{instance.name}_{net} = 0")
-                leakage.append(f".nodeset v({node})={{seed_{instance.name}_{net}}}")
-    session.files["leakage.cir"] = "\n".join(leakage + [".end", ""])
-
-    # each sleep case has its own supplies, so it enters sleep by its own ramps
-    nodesets = []
-    for plan in plans:
-        for case in plan.sleep:
-            name = f"s{len(session.sleep)}"
-            _, state, prior = case
-            inputs = {}
-            for pin, value in state:
-                if pin == plan.isolation:
-                    main.append(f"Vi_{name} iso_{name} 0 dc {_number(corner.vdd)} "
-                                f"pwl(0 0 {ISO_NS[0]}n 0 {ISO_NS[1]}n {_number(corner.vdd)})")
-                    inputs[pin] = f"iso_{name}"
-                elif pin in plan.low_inputs and dict(prior)[pin]:
-                    main.append(f"Vin_{name} in_{name} 0 dc 0 pwl(0 {_number(corner.vddl)} "
-                                f"{DOWN_NS[0]}n {_number(corner.vddl)} {DOWN_NS[1]}n 0)")
-                    inputs[pin] = f"in_{name}"
-                else:
-                    inputs[pin] = _static_node(plan, pin, value)
-            vddl_node = "0"
-            if plan.has_vddl:
-                main.append(f"Vd_{name} d_{name} 0 dc 0 pwl(0 {_number(corner.vddl)} "
-                            f"{DOWN_NS[0]}n {_number(corner.vddl)} {DOWN_NS[1]}n 0)")
-                vddl_node = f"d_{name}"
-            instance = _instance(main, plan, netlists[plan.cell], name, inputs, vddl_node)
-            session.sleep.append((plan, case, instance))
-            for net, node in _sleep_nodes(instance):
-                main.append(f".param seed_{name}_{net} = 0")
-                nodesets.append(f".nodeset v({node})={{seed_{name}_{net}}}")
-    main += nodesets
-
-    saved = []
-    for plan, case, instance in session.sleep:
-        saved += [f"{source}#branch" for source in instance.senses.values()]
-        saved += [f"v({node})" for _, node in _sleep_nodes(instance)]
-    control.lines += ["set num_threads=1", "save " + " ".join(saved), f'echo "corner {corner.name}" > {RESULTS}']
-
-    # sleep: enter by a transient, then seed the operating point from its end
-    control.lines += [f"tran 1n {SLEEP_S:g} 0 {SLEEP_S / 20:g}", "let jn = length(time) - 1"]
-    for plan, case, instance in session.sleep:
-        for net, node in _sleep_nodes(instance):
-            vector = control.emit(f"sleep.tran.{instance.name}.{net}", f"v({node})[jn]")
-            control.lines.append(f"alterparam seed_{instance.name}_{net} = $&{vector}")
-    control.lines += ["destroy all", "reset", "save " + " ".join(saved)]
-    _ops(control, [instance for _, _, instance in session.sleep], "sleep",
-         lambda instance, level: [(f"sleep.op_{level}.{instance.name}.{net}", node)
-                                  for net, node in _sleep_nodes(instance)])
+            for net, node in _seeded_nodes(instance):
+                main.append(f".param seed_{instance.name}_{net} = 0")
+                main.append(f".nodeset v({node})={{seed_{instance.name}_{net}}}")
+    control.lines += ["set num_threads=1", f'echo "corner {corner.name}" > {RESULTS}']
 
     # Leakage states from unseeded points, except the last gmin: there the
     # full circuit converges only from the point found one step above.
     leak_saved = []
     for plan, state, instance in session.leakage:
         leak_saved += [f"{source}#branch" for source in instance.senses.values()]
-        leak_saved += [f"v({node})" for _, node in _sleep_nodes(instance)]
-    control.lines += ["source leakage.cir", "save " + " ".join(leak_saved)]
+        leak_saved += [f"v({node})" for _, node in _seeded_nodes(instance)]
+    control.lines += ["save " + " ".join(leak_saved)]
     instances = [instance for _, _, instance in session.leakage]
     *unseeded, last = GMINS["leak"]
     for gmin in unseeded:
@@ -263,7 +193,7 @@ def build(corner, plans, netlists, grids):
         _op_figures(control, instances, f"leak.{tag(gmin)}")
         if gmin == unseeded[-1]:
             for instance in instances:
-                for net, node in _sleep_nodes(instance):
+                for net, node in _seeded_nodes(instance):
                     vector = control.emit(f"leak.seed.{instance.name}.{net}", f"v({node})")
                     control.lines.append(f"alterparam seed_{instance.name}_{net} = $&{vector}")
         control.lines.append("destroy all")

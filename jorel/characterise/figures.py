@@ -5,6 +5,7 @@
 import math
 from dataclasses import dataclass, field
 
+from . import ngspice
 from .deck import GMINS, tag
 from .plan import when
 
@@ -13,9 +14,6 @@ RESOLVED = 0.05
 
 # an output counts as settled within this share of VPWR from its rail
 SETTLED = 0.02
-
-# the seeded operating point must stay this close to the transient's end (V)
-SEED_DRIFT = 0.1
 
 
 class FigureError(Exception):
@@ -27,33 +25,10 @@ class FigureError(Exception):
 # -----------------------------------------------------------------------------
 
 def read_results(text, expected, corner):
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    if not lines or lines[0] != f"corner {corner}":
-        raise FigureError(f"the results do not start with 'corner {corner}'")
-    if lines[-1] != "end":
-        raise FigureError("the results end early (no 'end' line)")
-    values = {}
-    for line in lines[1:-1]:
-        words = line.split()
-        if len(words) != 2:
-            raise FigureError(f"unreadable results line: '{line}'")
-        key, text_value = words
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise FigureError(f"{key}: '{text_value}' is no number") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{key}: {text_value} is not finite")
-        if key in values:
-            raise FigureError(f"{key} is given twice")
-        values[key] = value
-    missing = [key for key in expected if key not in values]
-    if missing:
-        raise FigureError(f"{len(missing)} figures are missing, first {missing[0]}")
-    unknown = sorted(set(values) - set(expected))
-    if unknown:
-        raise FigureError(f"unexpected figure {unknown[0]}")
-    return values
+    try:
+        return ngspice.read_results(text, expected, f"corner {corner}")
+    except ngspice.NgspiceError as error:
+        raise FigureError(str(error)) from None
 
 
 # -----------------------------------------------------------------------------
@@ -109,7 +84,8 @@ class CellFigures:
     leakage:     dict = field(default_factory=dict)   # when -> W, VDDL on
     leakage_gmin: dict = field(default_factory=dict)
     sleep:       dict = field(default_factory=dict)   # when -> W, the worse history
-    sleep_cases: dict = field(default_factory=dict)   # case name -> W
+    sleep_cases: dict = field(default_factory=dict)   # case name -> W of its worst stable state
+    sleep_states: dict = field(default_factory=dict)  # case name -> [W of each stable state]
     arcs:        list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)   # pin -> (rise, fall) in pF
     input_power: dict = field(default_factory=dict)   # pin -> (when, slews, rise pJ, fall pJ)
@@ -155,6 +131,15 @@ def _input_power(session, values, group, run, figures, slews_by_cell):
     figures.input_power[arc.pin] = (when(arc.side), slews, rise, fall)
 
 
+def add_sleep(cells, plan, corner, name, state, powers):
+    """A sleep case's stable states; the input state keeps its worst history."""
+    figures = cells.setdefault(plan.cell, CellFigures(plan.cell, corner))
+    figures.sleep_states[name] = sorted(powers)
+    figures.sleep_cases[name] = max(powers)
+    key = when(state)
+    figures.sleep[key] = max(figures.sleep.get(key, 0.0), max(powers))
+
+
 def compute(session, values, slews_by_cell):
     corner = session.corner
     cells = {}
@@ -173,26 +158,6 @@ def compute(session, values, slews_by_cell):
                                 for gmin in GMINS["leak"]}, label)
         figures_of(plan).leakage[when(state)] = power
         figures_of(plan).leakage_gmin[when(state)] = gmin
-
-    # sleep: each case from its own history; a state keeps its worse history
-    for plan, case, instance in session.sleep:
-        name, state, prior = case
-        label = f"{plan.cell} sleep {name} at {corner.name}"
-        # inner nodes between two off devices may still creep at the end of
-        # the transient, so only X must keep the state that the history left
-        ended = values[f"sleep.tran.{instance.name}.out"]
-        for gmin in GMINS["sleep"]:
-            seeded = values[f"sleep.op_{tag(gmin)}.{instance.name}.out"]
-            if abs(seeded - ended) > SEED_DRIFT:
-                raise FigureError(f"{label}: the operating point seeded at gmin {gmin:g} moved X from "
-                                  f"{ended:.3f} V to {seeded:.3f} V")
-        # VDDL is at 0 V in sleep, so current into it carries no power
-        power, _ = resolved({gmin: _power(values, f"sleep.{tag(gmin)}", instance, corner, 0.0)
-                             for gmin in GMINS["sleep"]}, label)
-        figures = figures_of(plan)
-        figures.sleep_cases[name] = power
-        key = when(state)
-        figures.sleep[key] = max(figures.sleep.get(key, 0.0), power)
 
     # arcs: each arc's loads are split over the groups' runs
     runs = {}

@@ -17,6 +17,7 @@ class Netlist:
     ports:    tuple
     internal: tuple      # nets that are no port, lowercase as extracted
     devices:  int
+    transistors: tuple = ()   # (instance, model) of each transistor
 
 
 def read(cell, folder):
@@ -25,7 +26,15 @@ def read(cell, folder):
         text = path.read_text()
     except OSError as error:
         raise NetlistError(f"{cell}: no extracted netlist at {path} ({error.strerror}); run signoff extract") from None
+    found = parse(text, path)
+    if len(found) != 1:
+        raise NetlistError(f"{path}: more than one .subckt")
+    if cell not in found:
+        raise NetlistError(f"{path}: the subcircuit is '{next(iter(found))}', not {cell}")
+    return found[cell]
 
+
+def _statements(text, path):
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -37,42 +46,52 @@ def read(cell, folder):
             lines[-1] += " " + line[1:]
             continue
         lines.append(line)
+    return lines
 
-    ports = None
-    ended = False
-    nets = []
-    devices = 0
-    for line in lines:
+
+def parse(text, path):
+    """{cell: Netlist} of every subcircuit of a file of extracted cells."""
+    found = {}
+    name = ports = None
+    nets, transistors = [], []
+    for line in _statements(text, path):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
-            if ports is not None:
-                raise NetlistError(f"{path}: more than one .subckt")
-            if len(words) < 3 or words[1] != cell:
-                raise NetlistError(f"{path}: the subcircuit is '{' '.join(words[1:2])}', not {cell}")
-            ports = tuple(words[2:])
+            if name is not None:
+                raise NetlistError(f"{path}: .subckt {words[1:2]} inside {name}")
+            if len(words) < 3:
+                raise NetlistError(f"{path}: a .subckt without ports")
+            name, ports = words[1], tuple(words[2:])
+            nets, transistors = [], []
         elif head == ".ends":
-            if ports is None:
+            if name is None:
                 raise NetlistError(f"{path}: .ends before .subckt")
-            ended = True
-        elif ports is None or ended:
+            if not transistors:
+                raise NetlistError(f"{path}: {name} has no transistors")
+            internal = tuple(sorted({net for net in nets if net not in ports and net != "0"}))
+            if name in found:
+                raise NetlistError(f"{path}: {name} is defined twice")
+            found[name] = Netlist(name, Path(path), ports, internal, len(transistors), tuple(transistors))
+            name = None
+        elif head == ".end" and name is None:
+            continue
+        elif name is None:
             raise NetlistError(f"{path}: statement outside the subcircuit: {line[:60]}")
         elif head[0] == "x":
             nodes = [word for word in words[1:] if "=" not in word]
             if len(nodes) != 5 or not nodes[-1].startswith("sky130_fd_pr__"):
                 raise NetlistError(f"{path}: cannot read the device line: {line[:60]}")
             nets += nodes[:4]
-            devices += 1
+            transistors.append((words[0], nodes[-1]))
         elif head[0] in "cr":
             if len(words) < 4:
                 raise NetlistError(f"{path}: cannot read the line: {line[:60]}")
             nets += words[1:3]
         else:
             raise NetlistError(f"{path}: unexpected statement: {line[:60]}")
-
-    if ports is None or not ended:
-        raise NetlistError(f"{path}: no complete .subckt {cell}")
-    if devices == 0:
-        raise NetlistError(f"{path}: no transistors")
-    internal = tuple(sorted({net for net in nets if net not in ports and net != "0"}))
-    return Netlist(cell, path, ports, internal, devices)
+    if name is not None:
+        raise NetlistError(f"{path}: no complete .subckt {name}")
+    if not found:
+        raise NetlistError(f"{path}: no complete .subckt")
+    return found

@@ -123,6 +123,7 @@ class Plan:
     hidden:     tuple      # each input toggling in a side state that holds X
     states:     tuple      # every input state, as ((pin, value), ...)
     sleep:      tuple      # (name, state, history) of each sleep case
+    latch:      tuple = () # nets of the latch, seeded at each rail in sleep
 
     @property
     def has_vddl(self):
@@ -202,4 +203,5 @@ def plan(cell):
         hidden     = tuple(hidden),
         states     = states,
         sleep      = tuple(sleep),
+        latch      = tuple(table.latch),
     )

@@ -104,7 +104,7 @@ def _route_placement(cell_table, rows_placed, width, metal1, limit=4):
     if route.LOW in cell_table.supplies:
         if not low_strips:
             raise RetargetError(f"{cell_table.name}: VDDL reaches no diffusion")
-        if not route.entry(base, low_strips):
+        if not route.entry(copy.deepcopy(base), low_strips):
             return None, 0
     try:
         per_row = [list(route.row_contact_sets(row, found, base.width, base, _corridors(found, terminals), limit=6,
@@ -118,6 +118,10 @@ def _route_placement(cell_table, rows_placed, width, metal1, limit=4):
     for sets in itertools.product(*per_row):
         contacts = [contact for chosen in sets for contact in chosen]
 
+        # A gate on VDDL joins the bar as a strip does, so VDDL still enters on
+        # met2 alone; the router never takes the net.
+        low_gates = [route.Terminal(c.net, _placed_pad(c), c.row, "", "gate") for c in contacts if c.net == route.LOW]
+
         # a net that fails is routed first on the next try
         order, tried = _order(signal_nets, terminals, contacts), set()
         while tuple(order) not in tried:
@@ -127,6 +131,8 @@ def _route_placement(cell_table, rows_placed, width, metal1, limit=4):
             tried.add(tuple(order))
             drawing = copy.deepcopy(base)
             route.draw_contacts(drawing, contacts)
+            if route.LOW in cell_table.supplies and not route.entry(drawing, low_strips + low_gates):
+                break
             gate_terminals = [route.Terminal(c.net, _placed_pad(c), c.row, "", "gate") for c in contacts]
             reserved = [(c.net, in_row(c.row, c.access)) for c in contacts if c.access is not None]
             failed = route.route(drawing, terminals + gate_terminals, order, metal1, reserved)

@@ -347,7 +347,7 @@ def _entry_heights(strip):
     else:
         low, high = max(low, MIDDLE + band + half_pad + 5), min(high, HEIGHT - band - half_pad - 5)
     middle = (strip.box.y0 + strip.box.y1) // 2
-    ys = [y for y in range(low - low % 10 + 10, high + 1, 10)]
+    ys = [y for y in range(low + (-low) % 10, high + 1, 10)]
     return sorted(ys, key=lambda y: (abs(y - middle), y))
 
 

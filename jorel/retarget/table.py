@@ -46,6 +46,7 @@ class CellTable:
     glb:        dict = field(default_factory=dict)
     widths:     dict = field(default_factory=dict)
     overrides:  dict = field(default_factory=dict)
+    latch:      tuple = ()
 
     @property
     def ports(self):
@@ -72,6 +73,9 @@ LOW_DOMAIN_WIDTHS = {"low-domain": {"n": 0.42, "p": 1.00}}
 LOW_DOMAIN_INPUTS = {"A": "VDDL"}
 
 CONTENTION = {"A_pmos": "contention", "A_N_pmos": "contention"}
+
+# latch nodes, which the sleep analysis seeds at each rail
+LATCH = ("X_N", "A_H")
 
 TABLES = {
     "jorel_clamp0_1": CellTable(
@@ -105,8 +109,9 @@ TABLES = {
         domains    = LOW_DOMAIN_INPUTS,
         widths     = LOW_DOMAIN_WIDTHS,
         overrides  = CONTENTION,
+        latch      = LATCH,
         style      = "corridor",
-        sites      = 6,
+        sites      = 9,
     ),
     "jorel_lsbuf_lh_en_1": CellTable(
         name       = "jorel_lsbuf_lh_en_1",
@@ -121,8 +126,9 @@ TABLES = {
         clamp      = "0",
         widths     = LOW_DOMAIN_WIDTHS,
         overrides  = CONTENTION,
+        latch      = LATCH,
         style      = "corridor",
-        sites      = 7,
+        sites      = 9,
     ),
 }
 

@@ -9,12 +9,14 @@ from . import common
 NAME = "jorel_lsbuf_lh_cmls_1"
 
 # X = A, with A swinging from vss to vddl
-INTERNAL_NETS = ("A_N", "X_N", "X_N_PU", "A_H", "A_H_PU")
+INTERNAL_NETS = ("A_N", "X_N", "X_N_PU", "A_H", "A_H_PU", "A_H_PD")
 
 # -----------------------------------------------------------------------------
 # Circuit
 # -----------------------------------------------------------------------------
 
+# A_N floats in sleep, so A_N_nmos stands on a foot gated by vddl, which is
+# off whenever VDDL is down.
 # name                 drain     gate    source
 DEVICES = {
     "A_lo_pmos":     ("A_N",    "A",    "vddl"),
@@ -24,8 +26,10 @@ DEVICES = {
     "A_nmos":        ("X_N",    "A",    "vss"),
     "X_N_pmos":      ("A_H_PU", "X_N",  "vdd"),
     "A_N_pmos":      ("A_H",    "A_N",  "A_H_PU"),
-    "A_N_nmos":      ("A_H",    "A_N",  "vss"),
+    "A_N_nmos":      ("A_H",    "A_N",  "A_H_PD"),
+    "VDDL_nmos":     ("A_H_PD", "vddl", "vss"),
     "X_N_keep_nmos": ("A_H",    "X_N",  "vss"),
+    "A_H_keep_nmos": ("X_N",    "A_H",  "vss"),
     "X_N_out_pmos":  ("X",      "X_N",  "vdd"),
     "X_N_out_nmos":  ("X",      "X_N",  "vss"),
 }
@@ -38,12 +42,12 @@ EXTERNAL_NETS = ("A", "X", "vddl")
 
 # Diffusion nets left to right, with the gate between each pair. A missing
 # gate between two equal nets is a run of diffusion, otherwise a break.
-N_DIFFUSIONS = ("vss",  "A_N", "X_N", "vss",    "vss", "A_H",    "vss", "vss", "X")
+N_DIFFUSIONS = ("vss",  "A_N", "vss", "X_N",    "vss", "A_H_PD", "A_H", "vss", "X")
 P_DIFFUSIONS = ("vddl", "A_N", "X_N", "X_N_PU", "vdd", "A_H_PU", "A_H", "vdd", "X")
 
 N_GATES = (
-    "A_lo_nmos", None, "A_nmos", None,
-    "X_N_keep_nmos", "A_N_nmos", None, "X_N_out_nmos",
+    "A_lo_nmos", None, "A_nmos", "A_H_keep_nmos",
+    "VDDL_nmos", "A_N_nmos", "X_N_keep_nmos", "X_N_out_nmos",
 )
 P_GATES = (
     "A_lo_pmos", None, "A_pmos", "A_H_pmos",
@@ -51,10 +55,13 @@ P_GATES = (
 )
 
 # series nodes, drawn as bare diffusion
-SERIES_NETS = ("X_N_PU", "A_H_PU")
+SERIES_NETS = ("X_N_PU", "A_H_PU", "A_H_PD")
 
-# metal2 track of each net that crosses other columns
+# Metal2 track of each net that crosses other columns. The vddl track runs
+# on the low row, so that its via lands on the VDDL_nmos pad without a stub
+# that would reach the X_N pad above it.
 TRACKS = {
+    "vddl": 1.90,
     "A":    2.95,
     "A_H":  2.95,
     "A_N":  3.45,

@@ -15,8 +15,18 @@ RUN = ROOT / "build" / "signoff" / "jorel"
 OUT = ROOT / "doc" / "kit_comparison.rst"
 LEF = ROOT / "lef"
 KIT = "sky130_fd_sc_hd"
-BENCHES = ("sleep", "swing", "delay", "sequence")
 NOT_RESOLVED = "not resolved"
+
+# log of each bench in spec/BENCH/CORNER
+# The sleep bench is a command, and signoff keeps a command's output in
+# command.log rather than in the run.log of a deck.
+LOGS = {
+    "sleep":    "command.log",
+    "swing":    "run.log",
+    "delay":    "run.log",
+    "sequence": "run.log",
+}
+BENCHES = tuple(LOGS)
 
 
 class ComparisonError(Exception):
@@ -33,6 +43,12 @@ class Cell:
     kit:       tuple   # kit cells whose areas add up to the counterpart's
     on_states: tuple   # input states of the swing bench
     own:       tuple   # BENCH.FIGURE without a kit counterpart
+    shifter:   bool    # set against the kit's lowest sleep state
+
+    @property
+    def sleep_kit(self):
+        """The kit's sleep figure that the cell's worst state is set against."""
+        return "kit_low_pw" if self.shifter else "kit_leak_pw"
 
 
 ISO_STATES = ("a0_iso0", "a0_iso1", "a1_iso0", "a1_iso1")
@@ -41,11 +57,11 @@ SHIFTER    = f"{KIT}__lpflow_lsbuf_lh_isowell_tap_1"
 
 CELLS = (
     Cell("jorel_lsbuf_lh_cmls_1", (SHIFTER,), HISTORIES,
-         ("sleep.latch_mv", "swing.drop_mv", "sequence.vddl_ua")),
+         ("sleep.latch_mv", "swing.drop_mv", "sequence.vddl_ua"), True),
     Cell("jorel_lsbuf_lh_en_1", (SHIFTER, f"{KIT}__lpflow_inputiso0p_1"), ISO_STATES,
-         ("sleep.hold_mv", "sleep.latch_mv", "swing.drop_mv", "sequence.vddl_ua")),
-    Cell("jorel_clamp0_1", (f"{KIT}__lpflow_inputiso0p_1",), ISO_STATES, ("sleep.hold_mv",)),
-    Cell("jorel_clamp1_1", (f"{KIT}__lpflow_inputiso1p_1",), ISO_STATES, ("sleep.hold_mv",)),
+         ("sleep.hold_mv", "sleep.latch_mv", "swing.drop_mv", "sequence.vddl_ua"), True),
+    Cell("jorel_clamp0_1", (f"{KIT}__lpflow_inputiso0p_1",), ISO_STATES, ("sleep.hold_mv",), False),
+    Cell("jorel_clamp1_1", (f"{KIT}__lpflow_inputiso1p_1",), ISO_STATES, ("sleep.hold_mv",), False),
 )
 
 # rows of the table of figures without a counterpart, in this order
@@ -82,6 +98,7 @@ class Figure:
     value:  float = None
     reason: str = ""   # the bench's reason for not printing it
     ratio:  bool = False
+    count:  bool = False
 
     @property
     def resolved(self):
@@ -156,9 +173,11 @@ class Run:
         self.logs = {}
 
     def figure(self, bench, corner, name):
+        if bench not in LOGS:
+            raise ComparisonError(f"no log is known for the {bench} bench")
         key = (bench, corner)
         if key not in self.logs:
-            self.logs[key] = read_log(self.folder / "spec" / bench / corner / "run.log", corner)
+            self.logs[key] = read_log(self.folder / "spec" / bench / corner / LOGS[bench], corner)
         return self.logs[key].figure(name)
 
     def rejections(self):
@@ -185,11 +204,12 @@ def quotient(ours, kit):
 
 @dataclass
 class Table:
-    title:  str
-    intro:  str
-    rows:   list                             # (cell, label, [Figure per column])
-    lead:   tuple = ("cell",)
-    groups: bool = True                      # ours, kit and ratio under each corner
+    title:   str
+    intro:   str
+    rows:    list                             # (cell, label, [Figure per column])
+    lead:    tuple = ("cell",)
+    columns: tuple = ("ours", "kit", "ratio")
+    groups:  bool = True                      # the columns under each corner
 
     @property
     def unresolved(self):
@@ -209,6 +229,18 @@ def compared(run, corners, bench, cell, ours, kit, ratio=None):
             share = quotient(mine, theirs)
         figures += [mine, theirs, share]
     return figures
+
+
+def printed(run, corners, bench, cell, names):
+    """CELL_NAME for each of names at every corner, as the bench printed them."""
+    return [run.figure(bench, corner, f"{cell.name}_{name}") for corner in corners for name in names]
+
+
+def counted(figure):
+    """A number of states, which must be whole."""
+    if figure.resolved and (figure.value < 0 or not figure.value.is_integer()):
+        raise ComparisonError(f"{figure.name} at {figure.corner} is {figure.value:g}, not a number of states")
+    return replace(figure, count=True)
 
 
 def state_label(state):
@@ -240,6 +272,56 @@ def areas(cells, lef, kit_path):
     return rows
 
 
+def sleep_tables(run, corners, cells=CELLS):
+    # worst state against the kit's
+    worst = Table("Sleep leakage",
+                  "In sleep VDDL is at 0 V and ISO is asserted, and the leakage is the power drawn from VPWR, "
+                  "VPB and VDDL, in pW. The worst stable state of each cell over both histories is listed "
+                  "below. A clamp is set against the worst stable state of its kit counterpart. A shifter is "
+                  "set against the kit's lowest stable state instead, because the kit shifter can be left "
+                  "with a node floating between off devices, and that state leaks enough to flatter any "
+                  "ratio taken against it. The ratio is the bench's own CELL_leak_ratio, which the "
+                  "CELL_sleep_leak row binds.",
+                  [(cell.name, "", compared(run, corners, "sleep", cell, "leak_pw", cell.sleep_kit, "leak_ratio"))
+                   for cell in cells])
+
+    # each history
+    rows = []
+    for cell in cells:
+        for history in HISTORIES:
+            rows.append((cell.name, state_label(history),
+                         compared(run, corners, "sleep", cell, f"leak_{history}_pw", f"kit_leak_{history}_pw")))
+    each = Table("Sleep leakage, each history",
+                 "The worst stable state from each history of A is listed below, in pW, against the kit's "
+                 "worst from the same history. For a shifter, A is its value before sleep. For a clamp, A is "
+                 "held at 0 or at VPWR during sleep.",
+                 rows, lead=("cell", "state"))
+
+    # stable states found
+    rows = []
+    for cell in cells:
+        for history in HISTORIES:
+            figures = printed(run, corners, "sleep", cell, (f"states_{history}", f"kit_states_{history}"))
+            rows.append((cell.name, state_label(history), [counted(figure) for figure in figures]))
+    states = Table("Stable sleep states",
+                   "The number of stable sleep states that the bench found from each history is listed "
+                   "below, for each cell and for its kit counterpart. The counts are given as printed.",
+                   rows, lead=("cell", "state"), columns=("ours", "kit"))
+
+    # kit shifter, lowest and worst
+    shifters = [cell for cell in cells if cell.shifter]
+    if not shifters:
+        return [worst, each, states]
+    kit = Table("Kit shifter states",
+                "The kit counterpart of each shifter is listed below with its lowest and its worst stable "
+                "sleep state over both histories, in pW. The shifter is set against the lowest. The worst "
+                "holds the floating-node state wherever the bench finds it.",
+                [(cell.name, "", printed(run, corners, "sleep", cell, ("kit_low_pw", "kit_leak_pw")))
+                 for cell in shifters],
+                columns=("lowest", "worst"))
+    return [worst, each, states, kit]
+
+
 def collect(run, corners, cells=CELLS, lef=LEF, kit_path=None):
     kit_path = kit_lef() if kit_path is None else kit_path
 
@@ -265,23 +347,8 @@ def collect(run, corners, cells=CELLS, lef=LEF, kit_path=None):
                "power drawn from VPWR, VPB and VDDL, in pW, and is listed below.",
                rows, lead=("cell", "state"))
 
-    # sleep, worse state and each history
-    worst = Table("Sleep leakage, worse state",
-                  "In sleep VDDL is at 0 V and ISO is asserted, and the leakage is the power drawn from VPWR, "
-                  "VPB and VDDL, in pW. The table below sets the worse of the two states of each cell against "
-                  "the kit's worse state. Its ratio is the bench's own CELL_leak_ratio, which the "
-                  "CELL_sleep_leak row binds.",
-                  [(cell.name, "", compared(run, corners, "sleep", cell, "leak_pw", "kit_leak_pw", "leak_ratio"))
-                   for cell in cells])
-    rows = []
-    for cell in cells:
-        for history in HISTORIES:
-            rows.append((cell.name, state_label(history),
-                         compared(run, corners, "sleep", cell, f"leak_{history}_pw", f"kit_leak_{history}_pw")))
-    each = Table("Sleep leakage, each state",
-                 "Each state of A is listed below, in pW. For a shifter, A is its value before sleep. "
-                 "For a clamp, A is held at 0 or at VPWR during sleep.",
-                 rows, lead=("cell", "state"))
+    # sleep
+    sleep = sleep_tables(run, corners, cells)
 
     # delay and energy
     delay = Table("Delay",
@@ -312,9 +379,9 @@ def collect(run, corners, cells=CELLS, lef=LEF, kit_path=None):
                              [run.figure(bench, corner, f"{cell.name}_{name}") for corner in corners]))
     own = Table("Figures without a counterpart",
                 "The figures below have no kit counterpart in the benches. They are given as printed.",
-                rows, lead=("figure", "cell"), groups=False)
+                rows, lead=("figure", "cell"), columns=tuple(corners), groups=False)
 
-    return [area, on, worst, each, delay, energy, own]
+    return [area, on, *sleep, delay, energy, own]
 
 
 # -----------------------------------------------------------------------------
@@ -333,9 +400,12 @@ def number(value, digits=3):
 
 
 def shown(figure):
-    # a fourth digit on ratios keeps one just past a row's bound of 1 from reading as 1.00
     if not figure.resolved:
         return NOT_RESOLVED
+    if figure.count:
+        return f"{figure.value:.0f}"
+
+    # a fourth digit on ratios keeps one just past a row's bound of 1 from reading as 1.00
     return number(figure.value, 4 if figure.ratio else 3)
 
 
@@ -414,9 +484,10 @@ def render(tables, corners, run_label, rejections):
         "is simulated from its own extracted netlist in the same testbench as the JOREL cell, by the same "
         f"method. Figures are from the benches of ``signoff run signoff/{run_label.name}.toml`` (spec check) "
         f"in {run_label}/spec, written by ``make kit-comparison``. The delay bench drives its input with a "
-        "0.1 ns slew (20% to 80%) into a 5 fF load. The sleep bench asserts ISO, takes VDDL to 0 V and enters "
-        "sleep from each prior value of A. Every ratio is the JOREL figure over the kit's, and below 1 it "
-        "favours JOREL. A figure that a bench did not print is given as not resolved, with the bench's reason.")
+        "0.1 ns slew (20% to 80%) into a 5 fF load. The sleep bench asserts ISO, takes VDDL to 0 V, enters "
+        "sleep from each history of A and keeps every stable state that it finds. Every ratio is the JOREL "
+        "figure over the kit's, and below 1 it favours JOREL. A figure that a bench did not print is given as "
+        "not resolved, with the bench's reason.")
     out += paragraph("The benches are run at the corners below.")
     out += simple_table(("corner", "process", "temperature (C)", "VPWR (V)", "VDDL (V)"), [],
                         [(corner.name, corner.process, f"{corner.temp:g}", f"{corner.vdd:.2f}",
@@ -426,19 +497,13 @@ def render(tables, corners, run_label, rejections):
     for index, table in enumerate(tables, 2):
         out += heading(f"{index}. {table.title}", "=")
         out += paragraph(table.intro)
-        if table.groups:
-            groups = [(name, ("ours", "kit", "ratio")) for name in names]
-        elif table.lead[0] == "cell":
-            groups = [("", ("ours", "kit", "ratio"))]
-        else:
-            groups = [("", tuple(names))]
         rows = [(first, second, *[shown(figure) for figure in figures]) if len(table.lead) == 2
                 else (first, *[shown(figure) for figure in figures])
                 for first, second, figures in table.rows]
         if table.groups:
-            out += simple_table(table.lead, groups, rows)
+            out += simple_table(table.lead, [(name, table.columns) for name in names], rows)
         else:
-            out += simple_table(tuple(table.lead) + groups[0][1], [], rows)
+            out += simple_table(tuple(table.lead) + tuple(table.columns), [], rows)
         out.append("")
         missing = table.unresolved
         if missing:

@@ -43,17 +43,47 @@ site, and the area is that of the cell outline.
 |---|---|---|---|---|
 | jorel_clamp0_1 | X = A & !ISO | 3 | 7.5072 | sky130_fd_sc_hd__lpflow_inputiso0p_1 |
 | jorel_clamp1_1 | X = A \| ISO | 3 | 7.5072 | sky130_fd_sc_hd__lpflow_inputiso1p_1 |
-| jorel_lsbuf_lh_cmls_1 | X = A, A from the VDDL domain | 6 | 15.0144 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 |
-| jorel_lsbuf_lh_en_1 | X = A & !ISO, A from the VDDL domain | 7 | 17.5168 | lsbuf_lh_isowell_tap_1 followed by lpflow_inputiso0p_1 |
+| jorel_lsbuf_lh_cmls_1 | X = A, A from the VDDL domain | 9 | 22.5216 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 |
+| jorel_lsbuf_lh_en_1 | X = A & !ISO, A from the VDDL domain | 9 | 22.5216 | lsbuf_lh_isowell_tap_1 followed by lpflow_inputiso0p_1 |
 
 Both shifters are contention-mitigated: a series pfet on each cross-coupled
 pull-up is gated by the same low-domain signal as the pull-down below it. The
 VDDL inverter that makes A_N sits in the shared VPWR n-well, and VDDL enters on
-a met2 bar 0.28 um wide at x = 0.69 um, from 0.6 um to 4.84 um. A keeper nfet
-on A_H, gated by X_N, gives the latch one state in sleep (X_N high, A_H low)
-from either value of A, so jorel_lsbuf_lh_cmls_1 drives X low in sleep. In
+a met2 bar 0.28 um wide at x = 0.69 um, from 0.6 um to 4.84 um. In
 jorel_lsbuf_lh_en_1 a NOR2 of X_N and ISO drives X, so ISO holds X at 0
 whatever A and VDDL do. VDDL must not exceed VPWR by more than 0.2 V.
+
+In sleep both pull-downs of the latch are off, so each latch node carries a
+keeper nfet gated by the other (X_N_keep_nmos on A_H, A_H_keep_nmos on X_N).
+The latch then keeps the value that A had before sleep, and every node that
+drives a gate is held by a device in strong inversion. Without the keeper on
+X_N, the first cut kept X_N at 0.617 V from A = 1, held by leakage alone, and
+drew 1.79 uW at tt. A_N floats in sleep, between VDDL and VGND at 0 V, and the
+junction of the VDDL pfet's drain with the VPWR n-well lifts it to 0.31 V at
+ss. A_N_nmos therefore sits in series with VDDL_nmos, whose gate is VDDL, so
+the path is hard off in sleep. Without it the state from A = 1 drew 367 pW at
+ss. The table below gives the state that each history enters, from the
+characteriser's sleep runs on the extracted cells (`make characterise`), and
+the kit's lowest stable state from the sleep bench of the `signoff run` that
+doc/kit_comparison.rst was written from.
+
+| cell | history | X in sleep | tt (pW) | ss (pW) | ff (pW) |
+|---|---|---|---|---|---|
+| jorel_lsbuf_lh_cmls_1 | A = 0 | 0 | 2.96 | 13.9 | 9.69 |
+| jorel_lsbuf_lh_cmls_1 | A = 1 | VPWR | 0.416 | 18.0 | 0.282 |
+| jorel_lsbuf_lh_en_1 | A = 0 | 0 | 2.95 | 13.7 | 9.69 |
+| jorel_lsbuf_lh_en_1 | A = 1 | 0 | 0.337 | 16.0 | 0.505 |
+| kit lsbuf_lh_isowell_tap_1, lowest stable state | | | 3.79 | 34.6 | 8.44 |
+| kit lsbuf_lh_isowell_tap_1 into lpflow_inputiso0p_1, lowest | | | 10.6 | 42.8 | 27.2 |
+
+Each history finds both states through its seeds, so both histories report
+the same worst state. The cost of the two devices is two sites on
+jorel_lsbuf_lh_en_1 and three on jorel_lsbuf_lh_cmls_1, 9 sites (22.52 um2)
+each, 0.64 and 0.53 of the kit counterparts' area. The worst delay ratio to
+the kit rose by 9% at ss, to 1.814 (cmls) and 1.490 (en), and stayed within
+0.3% at tt (1.703 and 1.440) and fell at ff (1.594 and 1.388). Leakage with
+VDDL on rose by 2% in the states with A = 0, from the keeper on X_N, and is
+unchanged with A = 1.
 
 The other five cells of the JOREL Architecture (section 2) are listed as
 pending.
@@ -146,23 +176,29 @@ LEF.
 | met1 pad of L1M1_PR | 0.29 by 0.23, turned in L1M1_PR_R |
 | met1 spacing | 0.14 |
 
-The testbench benches/sleep.sp takes each shifter into sleep from A = 0 and
-from A = 1 (ISO asserted, then VDDL and A ramped to 0 V) and prints how far
-its latch nodes X_N and A_H settle from the rails after 10 s. signoff runs it
-on the extracted cells at every corner for the rows CELL_sleep_state, and
-`signoff sim signoff/jorel.toml sleep --schematic` runs it on the CDL.
+`python -m jorel check-sleep-nodes --points DIR NETLIST ...` (`make
+check-sleep-nodes`) reads the stable sleep states that the characteriser
+found for each cell, corner and history, with ngspice's threshold of every
+device there, and fails where a node that drives a gate (or is an output) and
+that channels join to rails at different potentials is not held. A node is
+held when a device in strong inversion (gate overdrive at least 0.2 V past its
+threshold) joins it to a rail or to a node so held. A node inside a series
+stack that drives no gate is not judged, and neither is a node that reaches
+only rails at 0 V, such as A_N in sleep. The kit's
+lpflow_lsbuf_lh_isowell_tap_1 entering sleep from A = 0 fails it at
+a_620_911, which is left between off devices.
 
 ## 4. Characterisation
 
 `python -m jorel characterise [CELL ...] [--corners tt,ss,ff]` reads the
 netlists that `signoff extract` writes into build/extracted and runs one
 ngspice session per corner, the corners in parallel, each with one thread.
-A session holds four circuits: the sleep cases, the leakage states with VDDL
-on, and the arcs at light and at heavy loads, which take a 5 ps and a 25 ps
-step. Tables use the index grid and thresholds of each cell's kit
-counterpart. `make characterise` runs extraction and characterisation, and
-`make lib` copies the results into lib/ and verilog/, where [[rebuilt]]
-compares them.
+A session holds three circuits: the leakage states with VDDL on, and the arcs
+at light and at heavy loads, which take a 5 ps and a 25 ps step. The sleep
+cases run beside the sessions, as many at once as there are cores. Tables use
+the index grid and thresholds of each cell's kit counterpart. `make
+characterise` runs extraction and characterisation, and `make lib` copies the
+results into lib/ and verilog/, where [[rebuilt]] compares them.
 
 | file | content |
 |---|---|
@@ -170,24 +206,62 @@ compares them.
 | lib/jorel__CORNER_sleep.lib | leakage in sleep only, with VDDL at 0 V in its voltage_map |
 | verilog/CELL.v | the model of section 3, with delays from the tt Liberty |
 
-Leakage is the power drawn from VPWR, VPB and VDDL. A figure is taken at gmin
-1e-15 where a hundredfold smaller gmin moves it by less than 5%, and an
-unresolved figure stops the run. A state with VDDL on that fails this may be
-taken at 1e-16 against 1e-18 instead (a few states under 1 pW need it). The
-seeded sleep points stop at 1e-17, because below it ngspice drops the seed
-for its transient fallback. Sleep is entered
-by a transient from each prior value of A (ISO first, then VDDL and A ramp to
-0 V), and the operating point is seeded from the transient's end. The worse
-history is the state's figure, and X must not move from where the transient
-left it.
+Leakage is the power drawn from VPWR, VPB and VDDL. With VDDL on, a state is
+taken at gmin 1e-15 where a hundredfold smaller gmin moves it by less than 5%,
+else at 1e-16 against 1e-18 (a few states under 1 pW need it), and an
+unresolved figure stops the run.
+
+Sleep is analysed one case at a time, a case being one cell entering sleep
+from one history, each in an ngspice run of its own on one thread. The deck
+sets the sleep tolerances itself (abstol 1e-18, vntol 1e-9, reltol 1e-5),
+because at ngspice's default abstol the femtoampere currents that hold a node
+in sleep are lost and a latch settles wherever the numerical error takes it.
+The steps of a case are listed below.
+
+| step | run |
+|---|---|
+| entry | a 10 s transient: ISO rises from 10 to 11 ns, then VDDL and a low-domain A ramp to 0 V from 20 to 30 ns |
+| seeds | operating points at gmin 1e-17 seeded from the entry's end and from every combination of the latch nodes at 0 V and at VPWR |
+| merge | seeds whose points lie within 1 mV at every node are one state, and each state is run once from here on |
+| gmin 1e-19 | a 10 s transient at gmin 1e-19 from the state, whose end is the state's point there |
+| stability | a transient with each latch node moved 10 mV toward the other rail, with steps of at most 1 ms; the state is stable when every node comes back within 1 mV, and the run stops there or fails the state after 10 s |
+| figure | every stable state must move by less than 5% between the two gmins, and the worst one is the case's figure |
+
+Newton at gmin 1e-19 leaves a latch state for the latch's metastable point at
+-40 C however it is seeded, so the smaller gmin is reached by a transient. A
+cell without latch nodes has nothing to displace, and its one state counts as
+stable. The sleep view holds the worst stable state of each input state over
+both histories, and build/characterise/points/CELL.json holds every stable
+state with its node voltages and each device's threshold, for `jorel
+check-sleep-nodes`.
 
 Characterisation of the four cells at three corners took 173 s on 2 cores
 (`taskset -c 0,1 python -m jorel characterise`), against the 4 minutes that
 it may take. `.ci/run` prints the time of every stage.
 
-The benches in benches/ (sleep, swing, delay, sequence) run each cell and its
-kit counterpart in the same deck. `make kit-comparison` writes
+The benches in benches/ (sleep, swing, delay, sequence) run each cell beside
+its kit counterpart. Swing, delay and sequence are ngspice decks. The sleep
+bench, benches/sleep.py, is a signoff command that runs the sleep method above
+on every cell and kit chain from each history, several runs at once, and
+prints the figures of the table below. The kit's lsbuf_lh_isowell_tap_1 into
+lpflow_inputiso0p_1 is run once and serves both shifters, of which
+jorel_lsbuf_lh_cmls_1 counts the shifter alone. `make kit-comparison` writes
 doc/kit_comparison.rst from the benches of the last `signoff run`.
+
+| figure | meaning |
+|---|---|
+| CELL_leak_a0_pw, CELL_leak_a1_pw | worst stable state from each history (for a clamp, A held at 0 or VPWR) |
+| CELL_leak_pw | the worse of the two |
+| CELL_kit_leak_a0_pw, _a1_pw, CELL_kit_leak_pw | the same for the kit counterpart |
+| CELL_kit_low_pw | the kit counterpart's lowest stable state, for the shifters |
+| CELL_leak_ratio | CELL_leak_pw over CELL_kit_low_pw for a shifter, over CELL_kit_leak_pw for a clamp |
+| CELL_states_a0, _a1, CELL_kit_states_a0, _a1 | number of stable states found |
+| CELL_hold_mv | X from its clamp value, worst stable state |
+| CELL_latch_mv | latch nodes from their nearest rail, worst stable state |
+
+A shifter is set against the kit's lowest state, because the kit shifter
+entering sleep from A = 0 can keep a_620_911 between off devices, and that
+state draws about 2.9 nW at tt, which would flatter any ratio.
 
 ## 5. Block
 
