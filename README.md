@@ -235,9 +235,11 @@ both histories, and build/characterise/points/CELL.json holds every stable
 state with its node voltages and each device's threshold, for `jorel
 check-sleep-nodes`.
 
-Characterisation of the four cells at three corners took 173 s on 2 cores
-(`taskset -c 0,1 python -m jorel characterise`), against the 4 minutes that
-it may take. `.ci/run` prints the time of every stage.
+Characterisation of the four cells at three corners, the sleep runs
+included, took 279 s on 8 cores in `make` and 567 s on 2 cores (`taskset -c
+0,1 python -m jorel characterise`), against the 9 minutes on 8 cores of the
+JOREL Architecture (section 12). Both gave byte-equal Liberty files.
+`.ci/run` prints the time of every stage.
 
 The benches in benches/ (sleep, swing, delay, sequence) run each cell beside
 its kit counterpart. Swing, delay and sequence are ngspice decks. The sleep
