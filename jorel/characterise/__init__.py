@@ -78,14 +78,17 @@ def sleep_cell(plan, extracted, devices=True):
                       extracted.transistors if devices else ())
 
 
-def sleep_cases(plan, extracted, corner):
-    """[(case, (name, state, history))] of one cell at one corner."""
-    cell = sleep_cell(plan, extracted)
+def sleep_cases(plan, extracted, vdd, vddl, prefix, devices=True):
+    """[(case, (name, state, history))] of one cell at one set of supplies.
+
+    A low-domain input enters sleep from its value in the history; an input
+    of VPWR's domain keeps its value through sleep."""
+    cell = sleep_cell(plan, extracted, devices)
     found = []
     for entry in plan.sleep:
         name, state, prior = entry
         value = dict(prior)[plan.low_inputs[0]] if plan.low_inputs else dict(state)[plan.inputs[0]]
-        found.append((sleep.case(f"{plan.cell}.{corner.name}.{name}", [cell], corner.vdd, corner.vddl, value), entry))
+        found.append((sleep.case(f"{prefix}.{name}", [cell], vdd, vddl, value), entry))
     return found
 
 
@@ -154,7 +157,8 @@ def characterise(cells, corner_names, extracted, work, jobs=None, log=print):
         for plan in plans:
             header = sleep_header(corner, [netlists[plan.cell].path])
             try:
-                for case, entry in sleep_cases(plan, netlists[plan.cell], corner):
+                for case, entry in sleep_cases(plan, netlists[plan.cell], corner.vdd, corner.vddl,
+                                               f"{plan.cell}.{corner.name}"):
                     sleep_jobs.append((plan, corner, entry, case, header))
             except sleep.SleepError as error:
                 raise CharacteriseError(str(error)) from None

@@ -2,7 +2,7 @@
 # bench.py                   Sleep bench figures, ours beside the kit's
 # =============================================================================
 
-from . import netlist, sleep, sleep_cell
+from . import netlist, sleep, sleep_cases
 from .counterparts import CHAINS, KIT, LATCH, ROLES
 from .plan import plan as plan_cell
 
@@ -30,11 +30,8 @@ def cases(extracted, vdd, vddl, cells=tuple(CHAINS)):
         plan = plan_cell(name)
         if name not in extracted:
             raise sleep.SleepError(f"the bench's netlist has no {name}")
-        cell = sleep_cell(plan, extracted[name], devices=False)
-        for case_name, state, prior in plan.sleep:
-            value = dict(prior)[plan.low_inputs[0]] if plan.low_inputs else dict(state)[plan.inputs[0]]
-            label = history(case_name)
-            ours.setdefault(name, []).append((label, sleep.case(f"{name}.{label}", [cell], vdd, vddl, value)))
+        for case, (case_name, _, _) in sleep_cases(plan, extracted[name], vdd, vddl, name, devices=False):
+            ours.setdefault(name, []).append((history(case_name), case))
 
         chain, _ = CHAINS[name]
         if chain not in chains:
