@@ -2,7 +2,9 @@
 # Makefile                   JOREL library build, tests and sign-off
 # =============================================================================
 
-CELLS   ?= jorel_clamp0_1 jorel_clamp1_1 jorel_lsbuf_lh_cmls_1 jorel_lsbuf_lh_en_1
+# Every cell with a source module, read with the system Python because the
+# virtual environment may not exist yet
+CELLS   ?= $(shell python3 -m jorel.source)
 SOURCE  ?= pdkmaster
 JOBS    ?= 2
 VENV    ?= .venv
@@ -11,13 +13,17 @@ JOREL   := env PYTHONPATH=$(CURDIR) $(PYTHON) -m jorel
 SIGNOFF ?= signoff
 BUILD   := build
 
+ifeq ($(strip $(CELLS)),)
+$(error no cells: python3 -m jorel.source printed none)
+endif
+
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
 # run a step and print its elapsed time, keeping its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells views sources tables extract characterise lib test test-built rails check-rails check-access area \
+.PHONY: all setup cells views sources tables extract characterise lib bench-decks benches test test-built rails check-rails check-access area \
         block-gds block-synth block-pdn block check-crossings check-vddl sim-xdom block-timing \
         check-sleep-nodes signoff check kit-comparison clean
 
@@ -46,7 +52,7 @@ cells: setup
 	@$(call timed,retarget,printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I CELL $(JOREL) retarget CELL --source $(SOURCE) --out $(BUILD))
 
 views: cells characterise
-	@for kind in cells lef cdl verilog lib; do \
+	@for kind in mag lef cdl verilog lib; do \
 	    mkdir -p $$kind && cp $(BUILD)/$$kind/* $$kind/; \
 	done
 
@@ -68,6 +74,15 @@ characterise: extract
 
 lib: characterise
 	@mkdir -p lib verilog && cp $(BUILD)/lib/*.lib lib/ && cp $(BUILD)/verilog/*.v verilog/
+
+# Decks of the delay, swing and sequence benches and the cell entries of the
+# sign-off configuration, generated from the cell tables; [[rebuilt]]
+# compares the committed ones with these.
+bench-decks: setup
+	@$(JOREL) bench-decks --out $(BUILD)/benches >/dev/null
+
+benches: bench-decks
+	@cp $(BUILD)/benches/*.sp benches/ && cp $(BUILD)/benches/jorel_cells.toml signoff/
 
 # -----------------------------------------------------------------------------
 # Checks
@@ -96,8 +111,9 @@ check-rails:
 check-access:
 	@$(call timed,check-access,$(JOREL) check-access $(addprefix $(BUILD)/lef/,$(addsuffix .lef,$(CELLS))))
 
-# Stand-in for the spec's area rows, which signoff measures on the drawn
-# bounding box rather than on the cell outline (see signoff/pending).
+# Stand-in for the CELL_area rows of JOREL Architecture section 8.2, which
+# signoff measures on the drawn bounding box rather than on the cell outline
+# (see signoff/pending).
 area: cells
 	@$(call timed,check-area,$(JOREL) check-area $(CELLS))
 
@@ -116,7 +132,7 @@ DEF     ?= $(XDOM)/6_final.def
 block-gds:
 	@mkdir -p $(BLOCK)/gds
 	@for cell in $(CELLS); do \
-	    CELL=$$cell FOLDER=$(BUILD)/cells GDS=$(BLOCK)/gds/$$cell.gds $(MAGIC) scripts/mag2gds.tcl </dev/null >$(BLOCK)/gds/$$cell.log 2>&1 \
+	    CELL=$$cell FOLDER=$(BUILD)/mag GDS=$(BLOCK)/gds/$$cell.gds $(MAGIC) scripts/mag2gds.tcl </dev/null >$(BLOCK)/gds/$$cell.log 2>&1 \
 	        || { echo "block-gds: $$cell failed, see $(BLOCK)/gds/$$cell.log"; exit 1; }; \
 	done
 
@@ -125,7 +141,7 @@ block-synth:
 	@$(call timed,block synthesis,$(ORFS) clean_synth synth >$(BLOCK)-synth.log 2>&1 || { tail -20 $(BLOCK)-synth.log; exit 1; })
 
 check-crossings:
-	@$(call timed,check-crossings,$(JOREL) check-crossings $(XDOM)/1_2_yosys.v --library signoff/jorel.toml)
+	@$(call timed,check-crossings,$(JOREL) check-crossings $(XDOM)/1_2_yosys.v --library signoff/jorel_cells.toml)
 
 # Floorplan and power grid to a DEF, with the VDDL strap drawn
 block-pdn: block-synth
@@ -148,7 +164,7 @@ block-timing:
 block-checks: block sim-xdom block-timing
 	@$(call timed,check-vddl,$(JOREL) check-vddl $(BLOCK)/xdom_pdn.def && $(JOREL) check-vddl $(XDOM)/6_final.def)
 
-signoff: cells sources characterise block
+signoff: cells sources bench-decks characterise block
 	@$(call timed,signoff run,$(SIGNOFF) run signoff/jorel.toml)
 
 check: test rails area test-built check-sleep-nodes block-checks signoff

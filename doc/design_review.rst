@@ -79,7 +79,7 @@ instead.
      - high
      - A 6-bit counter, and a block build that fails where a library cell is
        missing.
-     - ``jorel check-crossings --library signoff/jorel.toml``, which
+     - ``jorel check-crossings --library signoff/jorel_cells.toml``, which
        ``make block`` runs on the synthesised netlist, and its tests in
        tests/test_crossings.py; routed in ``signoff run``
    * - 7
@@ -172,10 +172,10 @@ for the low-domain library and stands as a row of signoff/pending.
 3. Later findings
 =================
 
-The review gained findings 15 to 26 after the first two readings. The ones
-below concern the central four cells, their characterisation and the xdom
-block, which are now built. The others are added with the parts they
-concern.
+The review gained findings 15 to 27 after the first two readings. The ones
+below concern parts that are now built: the central four cells, their
+characterisation, the xdom block, the cell lists and the view folders. The
+others are added with the parts they concern.
 
 .. list-table::
    :header-rows: 1
@@ -250,6 +250,29 @@ concern.
        confirmed by a plain seeded deck within 5%; the kit shifter from A = 0
        fails check-sleep-nodes at a_620_911); ``make check-sleep-nodes`` on
        every built cell; rows CELL_sleep_state and CELL_sleep_leak
+   * - 22
+     - The cell list stood in seven files: the Makefile,
+       blocks/xdom/config.mk, jorel/source/__init__.py,
+       jorel/retarget/table.py, jorel/study/comparison.py and two benches
+       that looped over a fixed count of four. A new cell missed in one of
+       them would be left unbenched without an error.
+     - medium
+     - Each cell is defined once, in the table of its source module. The
+       Makefile, the block, the retargeter, the sleep bench and the kit
+       comparison read the tables, and ``jorel bench-decks`` generates the
+       delay, swing and sequence decks and the cell entries of the sign-off
+       configuration (signoff/jorel_cells.toml, which signoff/jorel.toml
+       includes) from them. blocks/xdom/domains.toml cannot read the tables,
+       so a test holds its cell entries equal to them. The .mag views are
+       kept in mag/, as in the kit.
+     - ``test_signoff_entries_follow_the_tables``,
+       ``test_configuration_names_its_cells_only_through_the_generated_entries``,
+       ``test_crossing_cells_of_the_block_follow_the_tables``,
+       ``test_committed_decks_and_entries_are_the_generated_ones`` and
+       ``test_a_new_source_module_reaches_every_list`` (a throwaway
+       jorel_clamp1_4 in a copy) in tests/test_cell_lists.py; the
+       [[rebuilt]] entries for benches/\*.sp and signoff/jorel_cells.toml in
+       signoff/jorel.toml
    * - 23
      - A rule that every node in sleep be held fails the node inside the NOR2
        pull-up stack of both clamps, and the cheapest device that would hold
@@ -284,3 +307,17 @@ concern.
        signoff's [spice] options stay at gmin 1e-15.
      - ``test_deck_sets_the_sleep_tolerances_and_both_gmins`` in
        tests/test_sleep.py; the first-cut case of tests/test_sleep_states.py
+   * - 27
+     - With the committed .mag views moved to mag/ while the retargeter still
+       wrote cells/CELL.mag, the clamp0_swapped fault build would write its
+       swapped layout where signoff does not read it, and the fault would
+       count as not caught.
+     - low
+     - The .mag views take one path. The retargeter writes
+       build/mag/CELL.mag (mag/ without ``--out``), signoff's [library]
+       layout reads build/mag/{cell}.mag, and ``make views`` copies
+       build/mag/ into mag/, where the views are committed.
+     - the clamp0_swapped [[fault]] of signoff/jorel.toml, whose build
+       ``make cells CELLS=jorel_clamp0_1`` writes
+       build/mag/jorel_clamp0_1.mag, which the [library] layout reads;
+       [[rebuilt]] of mag/\*.mag against build/mag/\*.mag

@@ -69,7 +69,12 @@ def main(argv=None):
     compared.add_argument("--run", default="build/signoff/jorel", help="folder of the signoff run")
     compared.add_argument("--out", default="doc/kit_comparison.rst", help="document to write")
 
+    generated = commands.add_parser("bench-decks", help="write the sign-off bench decks from the cell tables")
+    generated.add_argument("--out", default="build/benches", help="folder for the decks")
+
     args = parser.parse_args(argv)
+    if args.command == "bench-decks":
+        return _bench_decks(args)
     if args.command == "characterise":
         return _characterise(args)
     if args.command == "retarget":
@@ -90,7 +95,7 @@ def _retarget(args):
     except (RetargetError, MagicError, ValueError) as error:
         log(error)
         return 1
-    print(f"{args.cell}: {result.drawing.width / 1000:g} um wide, views in {where['cells'].parent}")
+    print(f"{args.cell}: {result.drawing.width / 1000:g} um wide, views in {where['mag'].parent}")
     return 0
 
 
@@ -152,6 +157,22 @@ def _kit_comparison(args):
         print(f"jorel kit-comparison: {error}", file=sys.stderr)
         return 1
     print(path)
+    return 0
+
+
+
+def _bench_decks(args):
+    from .characterise.bench_decks import DeckError, write
+    from .characterise.plan import PlanError
+    from .source import SourceError
+
+    try:
+        paths = write(args.out)
+    except (DeckError, PlanError, SourceError) as error:
+        print(f"jorel bench-decks: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(path)
     return 0
 
 

@@ -100,6 +100,21 @@ def test_missing_summary_fails():
         timing.parse_report(text.replace("@@ summary\n" + body, ""))
 
 
+def test_conditions_before_any_library_fail():
+    library = "Library: sky130_fd_sc_hd__tt_025C_1v80\n"
+    conditions = "P = 1.000 V = 1.800 T = 25.000\n"
+    text = edited((library, ""), (conditions, conditions + library))
+    with pytest.raises(TimingError, match="conditions before any library"):
+        timing.parse_report(text)
+
+
+def test_path_without_its_rules_fails():
+    lines = VIOLATED.read_text().splitlines()
+    bare = "\n".join(line for line in lines if not timing.RULE.match(line))
+    with pytest.raises(TimingError, match="no data arrival time"):
+        violated_path(bare)
+
+
 def test_garbled_summary_fails():
     with pytest.raises(TimingError, match="unreadable summary line"):
         timing.parse_report(edited(("worst slack max 8.525508", "worst slack max 8.52.5508")))
@@ -190,6 +205,23 @@ def test_doubled_increment_fails():
     text = VIOLATED.read_text().replace("   1.260125   20.743488 v", "   2.520250   20.743488 v")
     with pytest.raises(TimingError, match="arrival 20.743590 ns as reported, 22.003715 ns from its increments"):
         timing.check_path(violated_path(text), CLOCK)
+
+
+@pytest.mark.parametrize("offset, fails", [
+    (0.00105, True),
+    (-0.00105, True),
+    (0.00095, False),
+    (-0.00095, False),
+])
+def test_arrival_is_held_to_1ps_of_its_increments(offset, fails):
+    path = violated_path()
+    arrival = sum(row.incr for row in path.launch)
+    moved = dataclasses.replace(path, arrival=arrival + offset)
+    if fails:
+        with pytest.raises(TimingError, match="arrival .* as reported"):
+            timing.check_path(moved, CLOCK)
+    else:
+        timing.check_path(moved, CLOCK)
 
 
 def test_every_path_of_the_report_is_checked():

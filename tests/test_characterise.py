@@ -6,6 +6,7 @@ import math
 import shutil
 import stat
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -96,6 +97,15 @@ def test_sleep_cases():
     ]
     en = plan("jorel_lsbuf_lh_en_1")
     assert {state for _, state, _ in en.sleep} == {(("A", False), ("ISO", True))}
+
+
+def test_input_that_never_reaches_the_output_fails(monkeypatch):
+    # ISO is planned first, before A is found to pass in both of its side states
+    table = SimpleNamespace(function="A&(ISO|!ISO)", inputs=("ISO", "A"), outputs=("X",),
+                            supplies=("VGND", "VNB", "VPB", "VPWR"), isolation="ISO")
+    monkeypatch.setattr("jorel.characterise.plan.lookup", lambda cell: table)
+    with pytest.raises(PlanError, match="the input ISO never reaches X"):
+        plan("nokit_dead_1")
 
 
 @pytest.mark.parametrize("text", ["A&", "A|(ISO", "A ISO", "!", "A$B", ""])

@@ -330,6 +330,28 @@ def test_ratio_past_one_shows():
     assert comparison.shown(Figure(value=1.0036)) == "1.00"
 
 
+def test_paragraph_of_the_full_width_stays_on_one_line():
+    text = "The kit figures are read from the bench logs of one signoff run at each corner."
+    assert len(text) == 79
+    assert comparison.paragraph(text) == [text, ""]
+    longer = text.replace("each", "every")
+    assert comparison.paragraph(longer) == [longer[:-len(" corner.")], "corner.", ""]
+
+
+def test_group_title_wider_than_its_columns_widens_the_rule():
+    lines = comparison.simple_table(("cell",), [("delay at tt (ps)", ("rise", "fall"))],
+                                    [("nokit_inv_1", "12", "13")])
+    assert lines == [
+        "===========  ====  ==========",
+        "..           delay at tt (ps)",
+        "-----------  ----------------",
+        "cell         rise  fall",
+        "===========  ====  ==========",
+        "nokit_inv_1  12    13",
+        "===========  ====  ==========",
+    ]
+
+
 def test_state_label():
     assert comparison.state_label("a1_iso0") == "A = 1, ISO = 0"
     with pytest.raises(ComparisonError):

@@ -17,7 +17,7 @@ from jorel.source import tables
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "jorel_clamp1_1"
-VIEWS = ("gds", "cells", "lef", "cdl", "report")
+VIEWS = ("gds", "mag", "lef", "cdl", "report")
 RUN_TIMEOUT = 300
 
 # Runs the jorel command with every import of PDKMaster and c4m failing, as

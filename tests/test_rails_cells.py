@@ -32,7 +32,7 @@ def written(tmp_path_factory):
 
     folder = tmp_path_factory.mktemp("committed")
     script = folder / "write.tcl"
-    lines = [f"addpath {ROOT / 'cells'}"]
+    lines = [f"addpath {ROOT / 'mag'}"]
     for cell in CELLS:
         lines += [f"load {cell}", f"gds write {folder / cell}.gds"]
     script.write_text("\n".join(lines + ["quit -noprompt", ""]))

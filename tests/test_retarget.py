@@ -15,7 +15,7 @@ from jorel.retarget import build, classes, table
 from jorel.retarget.table import RetargetError
 
 CELL = "jorel_clamp1_1"
-VIEWS = ("gds", "cells", "lef", "cdl", "report")
+VIEWS = ("gds", "mag", "lef", "cdl", "report")
 
 
 def run(capsys, *argv):
@@ -121,6 +121,7 @@ def test_source_that_fails_to_build(capsys, seeded, monkeypatch):
         raise RuntimeError("flexcell could not place a column")
 
     broken.build = build_broken
+    broken.TABLE = source.TABLES[CELL]
     monkeypatch.setitem(sys.modules, "jorel.source.nokit_broken", broken)
     monkeypatch.setitem(source.MODULES, CELL, "nokit_broken")
     before = snapshot(seeded)

@@ -14,12 +14,18 @@ TECH_LEF = Path("/opt/orfs/flow/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef")
 STRAP    = "NEW met2 280 + SHAPE STRIPE ( 10350 13440 ) ( 10350 48360 )"
 LAST     = "NEW met4 1600 + SHAPE STRIPE ( 32660 7920 ) ( 32660 15320 ) ;"
 PIN      = "+ FIXED ( 32660 11620 ) N ;"
+SHAPE    = "+ LAYER met4 ( -800 -3700 ) ( 800 3700 )"
 NETS     = "NETS 43 ;\n"
 REGION   = "REGIONS 1 ;\n    - LOW ( 5520 5440 ) ( 56120 16320 ) ;\nEND REGIONS\n"
 
 # LOW runs from y = 5440 to 16320. The generated via is 1600 by 480.
 TOP      = 16320
 VIA      = "via2_3_1600_480_1_5_320_320"
+
+# the same via with two rows of cuts, declared ahead of END VIAS
+TALL     = "via2_3_1600_800_2_5_320_320"
+TALL_VIA = ("END VIAS\n", f"    - {TALL} + VIARULE M1M2_PR + CUTSIZE 150 150  + LAYERS met1 via met2"
+            "  + CUTSPACING 170 170  + ENCLOSURE 85 165 55 85  + ROWCOL 2 5  ;\nEND VIAS\n")
 
 
 def edited(tmp_path, *swaps):
@@ -32,8 +38,12 @@ def edited(tmp_path, *swaps):
     return path
 
 
-def added(tmp_path, wiring):
-    return edited(tmp_path, (LAST, LAST[:-2] + "\n      " + wiring + " ;"))
+def added(tmp_path, wiring, *swaps):
+    return edited(tmp_path, *swaps, (LAST, LAST[:-2] + "\n      " + wiring + " ;"))
+
+
+def routed(tmp_path, wiring):
+    return edited(tmp_path, (NETS, NETS + f"    - VDDL + ROUTED {wiring} ;\n"))
 
 
 # -----------------------------------------------------------------------------
@@ -46,8 +56,8 @@ def test_committed_floorplan_passes():
     assert count == 22
 
 
-@pytest.mark.skipif(not TECH_LEF.is_file(), reason="no ORFS technology LEF")
 def test_committed_floorplan_passes_with_the_technology_lef():
+    assert TECH_LEF.is_file(), f"no ORFS technology LEF at {TECH_LEF}"
     assert vddl.check(CASE, tech_lef=TECH_LEF) == ([], 22)
 
 
@@ -93,6 +103,29 @@ def test_regular_wire_runs_half_its_width_past_its_end(tmp_path):
     assert len(faults) == 1 and "met1 wire" in faults[0]
 
 
+def test_wire_after_a_via_runs_half_its_width_past_its_end(tmp_path):
+    # the via turns the route onto met1, which reaches 70 DBU past its last point
+    inside = routed(tmp_path, f"met2 ( 20000 12000 ) M1M2_PR ( 20000 {TOP - 70} )")
+    assert vddl.check(inside)[0] == []
+    past = routed(tmp_path, f"met2 ( 20000 12000 ) M1M2_PR ( 20000 {TOP - 69} )")
+    faults, _ = vddl.check(past)
+    assert len(faults) == 1 and "met1 wire" in faults[0] and "16.321" in faults[0]
+
+
+def test_point_after_a_via_continues_the_route(tmp_path):
+    shapes, _, _ = vddl.read(routed(tmp_path, "met2 ( 20000 12000 ) M1M2_PR ( * 14000 )"))
+    found = [(shape.kind, shape.name, shape.box) for shape in shapes]
+    assert ("via", "M1M2_PR", (19840, 11840, 20160, 12160)) in found
+    assert ("wire", "met1", (19930, 11930, 20070, 14070)) in found
+
+
+def test_zero_height_wire_on_the_top_edge_is_inside(tmp_path):
+    on_edge = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP} ) ( 30000 {TOP} )")
+    assert vddl.check(on_edge)[0] == []
+    past = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP + 1} ) ( 30000 {TOP + 1} )")
+    assert len(vddl.check(past)[0]) == 1
+
+
 def test_via_just_inside_passes(tmp_path):
     path = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 240} ) {VIA}")
     assert vddl.check(path)[0] == []
@@ -102,6 +135,15 @@ def test_via_just_outside_fails(tmp_path):
     path = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 239} ) {VIA}")
     faults, _ = vddl.check(path)
     assert len(faults) == 1 and f"via {VIA}" in faults[0] and "not wholly inside LOW" in faults[0]
+
+
+def test_via_with_two_rows_of_cuts(tmp_path):
+    # two rows stand 470 DBU high and met1 encloses them by 165, so the via reaches 400 DBU each way
+    inside = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 400} ) {TALL}", TALL_VIA)
+    assert vddl.check(inside)[0] == []
+    past = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 399} ) {TALL}", TALL_VIA)
+    faults, _ = vddl.check(past)
+    assert len(faults) == 1 and f"via {TALL}" in faults[0] and "16.321" in faults[0]
 
 
 def test_via_outside_fails_even_on_met2(tmp_path):
@@ -133,6 +175,21 @@ def test_rotated_pin_is_placed_by_its_orientation(tmp_path):
     assert vddl.check(inside)[0] == []
     past = edited(tmp_path, (PIN, f"+ FIXED ( 32660 {TOP - 799} ) E ;"))
     assert len(vddl.check(past)[0]) == 1
+
+
+def test_pin_shape_with_one_point_fails(tmp_path):
+    faults, _ = vddl.check(edited(tmp_path, (SHAPE, "+ LAYER met4 ( -800 -3700 )")))
+    assert len(faults) == 1 and "pin shape on met4 has too few points" in faults[0]
+
+
+def test_pin_shape_with_one_point_names_its_line(tmp_path):
+    faults, _ = vddl.check(edited(tmp_path, (SHAPE, "+ LAYER met4 ( -800 -3700 )")))
+    assert "line 121:" in faults[0]
+
+
+def test_pin_without_placement_fails(tmp_path):
+    faults, _ = vddl.check(edited(tmp_path, (PIN, ";")))
+    assert len(faults) == 1 and "a pin of VDDL has shapes but no placement" in faults[0]
 
 
 # -----------------------------------------------------------------------------

@@ -17,7 +17,8 @@ export SDC_FILE                 = $(BLOCK_DIR)xdom.sdc
 # JOREL views
 # -----------------------------------------------------------------------------
 
-JOREL_CELLS ?= jorel_clamp0_1 jorel_clamp1_1 jorel_lsbuf_lh_cmls_1 jorel_lsbuf_lh_en_1
+# every cell with a source module, unless the library's Makefile names them
+JOREL_CELLS ?= $(shell cd $(ROOT_DIR) && python3 -m jorel.source)
 
 export ADDITIONAL_LEFS          = $(VIEWS)/lef/jorel_site.lef $(foreach cell,$(JOREL_CELLS),$(VIEWS)/lef/$(cell).lef)
 export ADDITIONAL_LIBS          = $(VIEWS)/lib/jorel__tt_025C_1v80.lib

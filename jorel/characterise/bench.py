@@ -3,7 +3,8 @@
 # =============================================================================
 
 from . import netlist, sleep, sleep_cases
-from .counterparts import CHAINS, KIT, LATCH, ROLES
+from ..source import TABLES
+from .counterparts import KIT, LATCH, ROLES, chains as kit_chains
 from .plan import plan as plan_cell
 
 
@@ -22,9 +23,11 @@ def kit_cell(name, extracted):
 # Cases
 # -----------------------------------------------------------------------------
 
-def cases(extracted, vdd, vddl, cells=tuple(CHAINS)):
+def cases(extracted, vdd, vddl, cells=None):
     """({cell: [(history, Case)]}, {chain: [(history, Case)]}) of our cells and
     their kit chains. A chain that serves two cells is run once."""
+    cells = list(TABLES) if cells is None else list(cells)
+    counterparts = kit_chains(cells)
     ours, chains = {}, {}
     for name in cells:
         plan = plan_cell(name)
@@ -33,7 +36,7 @@ def cases(extracted, vdd, vddl, cells=tuple(CHAINS)):
         for case, (case_name, _, _) in sleep_cases(plan, extracted[name], vdd, vddl, name, devices=False):
             ours.setdefault(name, []).append((history(case_name), case))
 
-        chain, _ = CHAINS[name]
+        chain, _ = counterparts[name]
         if chain not in chains:
             kit = [kit_cell(part, extracted) for part in chain]
             title = "_".join(part.removeprefix(f"{KIT}__") for part in chain)
@@ -45,6 +48,15 @@ def cases(extracted, vdd, vddl, cells=tuple(CHAINS)):
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
+
+def serving(name, chains):
+    """(chain, counted): the longest chain run that starts with the cell's kit."""
+    kit = tuple(TABLES[name].kit)
+    found = [chain for chain in chains if chain[:len(kit)] == kit]
+    if not found:
+        raise sleep.SleepError(f"no kit chain was run for {name}")
+    return max(found, key=len), len(kit)
+
 
 class Figures:
     """Each figure as signoff reads it, or the reason it has none."""
@@ -72,7 +84,7 @@ def figures(ours, chains, values, vdd):
     found = Figures()
     for name, own in ours.items():
         plan = plan_cell(name)
-        chain, counted = CHAINS[name]
+        chain, counted = serving(name, chains)
         mine = {label: (case, sleep.stable(sleep.states(case, values[case.name]), f"{name} from {label}"))
                 for label, case in own}
         theirs = {label: (case, sleep.stable(sleep.states(case, values[case.name]), f"{name}'s kit from {label}"))

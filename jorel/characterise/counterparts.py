@@ -2,10 +2,10 @@
 # counterparts.py            Kit cells that the sleep bench sets beside ours
 # =============================================================================
 
-KIT   = "sky130_fd_sc_hd"
-LSBUF = f"{KIT}__lpflow_lsbuf_lh_isowell_tap_1"
-ISO0  = f"{KIT}__lpflow_inputiso0p_1"
-ISO1  = f"{KIT}__lpflow_inputiso1p_1"
+from ..source import TABLES
+from ..source.cell import ISO0, ISO1, KIT, LSBUF
+
+__all__ = ["ISO0", "ISO1", "KIT", "LSBUF", "ROLES", "LATCH", "chains"]
 
 # role of each port: a supply, the isolation enable, an input of the VDDL
 # domain (low) or of VPWR's (high), or the output
@@ -18,11 +18,20 @@ ROLES = {
 # nets of the kit shifter's latch, as the kit's netlists name them
 LATCH = {LSBUF: ("a_714_58", "a_620_911")}
 
-# Each cell's counterpart is a chain of kit cells, and the number of its
-# first cells that count. The shifter's chain serves both shifters.
-CHAINS = {
-    "jorel_lsbuf_lh_cmls_1": ((LSBUF, ISO0), 1),
-    "jorel_lsbuf_lh_en_1":   ((LSBUF, ISO0), 2),
-    "jorel_clamp0_1":        ((ISO0,), 1),
-    "jorel_clamp1_1":        ((ISO1,), 1),
-}
+# -----------------------------------------------------------------------------
+# Chains
+# -----------------------------------------------------------------------------
+
+def chains(cells):
+    """{cell: (chain, counted)}. A cell's counterpart is the kit chain of its
+    table. It runs inside the longest chain of the cells that starts with it,
+    so one chain can serve two cells, and its first counted cells count."""
+    kits = {cell: tuple(TABLES[cell].kit) for cell in cells}
+    found = {}
+    for cell, kit in kits.items():
+        unknown = [part for part in kit if part not in ROLES]
+        if unknown:
+            raise KeyError(f"{cell}: the kit cell {unknown[0]} has no port roles")
+        longest = max((other for other in kits.values() if other[:len(kit)] == kit), key=len)
+        found[cell] = (longest, len(kit))
+    return found

@@ -7,13 +7,19 @@ from dataclasses import dataclass, field
 
 from .corners import pdk_root
 
+# -----------------------------------------------------------------------------
+# Solver settings
+# -----------------------------------------------------------------------------
+
 # Leakage is taken at 1e-15 where a hundredfold smaller gmin moves it less
-# than 5%, else at 1e-16 against 1e-18.
+# than 5%, else at 1e-16 against 1e-18. A few states under 1 pW need the
+# smaller pair.
 GMINS = {"leak": (1e-15, 1e-16, 1e-17, 1e-18)}
 
 
 def tag(gmin):
     return f"g{round(-math.log10(gmin))}"
+
 
 # Arc runs are split by load. Light loads give edges of 15 ps that need a
 # 5 ps step to stay within 2 ps; heavy loads need long windows, where that
@@ -28,11 +34,21 @@ SETTLE_NS_PER_PF = 50.0
 # input ramps start here; each edge gets a window of its own
 START_NS = 0.2
 
+# A seeded point at small gmin needs more Newton steps than the default
+# allows; without them ngspice falls back to gmin stepping and drops the
+# seed. Gear integration is used because the trapezoidal rule rings on stiff
+# nodes at long steps, such as the 1 ms steps of the swing bench's 10 s run.
+# The sign-off benches take these options and gmin 1e-15 for the same reasons.
 MAIN_OPTIONS = "itl1=2000 method=gear vntol=1e-9 pivrel=1e-2"
 
+# session files
 MAIN = "session.sp"
 RESULTS = "results.txt"
 
+
+# -----------------------------------------------------------------------------
+# Session records
+# -----------------------------------------------------------------------------
 
 @dataclass
 class Instance:
@@ -64,6 +80,10 @@ class Session:
     windows:  dict = field(default_factory=dict)     # (group, slew index) -> (t1, t2, stop) in ns
 
 
+# -----------------------------------------------------------------------------
+# Control block
+# -----------------------------------------------------------------------------
+
 def _number(value):
     return f"{value:.6g}"
 
@@ -89,6 +109,10 @@ class _Control:
     def measure(self, key, text):
         return self._record(key, "jm", f"meas tran {{vector}} {text}")
 
+
+# -----------------------------------------------------------------------------
+# Instances
+# -----------------------------------------------------------------------------
 
 def _level(plan, pin, corner):
     return corner.vddl if pin in plan.low_inputs else corner.vdd
@@ -133,6 +157,10 @@ def _instance(lines, plan, netlist, name, inputs, vddl_node, split_body=True):
     return Instance(name, plan.cell, netlist.ports, nets, senses, netlist.internal)
 
 
+# -----------------------------------------------------------------------------
+# Deck text
+# -----------------------------------------------------------------------------
+
 def _header(title, corner, plans, netlists):
     library = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     lines = [
@@ -157,14 +185,16 @@ def _seeded_nodes(instance):
     return [(net, f"x{instance.name}.{net}") for net in instance.internal] + [("out", f"o_{instance.name}")]
 
 
+# -----------------------------------------------------------------------------
+# Session
+# -----------------------------------------------------------------------------
+
 def build(corner, plans, netlists, grids):
     """Every leakage state and every arc at every grid point of one corner."""
     session = Session(corner)
     control = _Control()
 
-    # A seeded point at small gmin needs more Newton steps than the default
-    # allows; without them ngspice falls back to gmin stepping and drops the
-    # seed.
+    # leakage circuit
     main = _header(f"jorel characterise, leakage, corner {corner.name}", corner, plans, netlists)
     main.insert(4, f".option {MAIN_OPTIONS}")
 
@@ -177,6 +207,8 @@ def build(corner, plans, netlists, grids):
             for net, node in _seeded_nodes(instance):
                 main.append(f".param seed_{instance.name}_{net} = 0")
                 main.append(f".nodeset v({node})={{seed_{instance.name}_{net}}}")
+
+    # control block
     control.lines += ["set num_threads=1", f'echo "corner {corner.name}" > {RESULTS}']
 
     # Leakage states from unseeded points, except the last gmin: there the
@@ -201,7 +233,7 @@ def build(corner, plans, netlists, grids):
     _op_figures(control, instances, f"leak.{tag(last)}")
     control.lines += ["destroy all", f"option gmin={GMINS['leak'][0]:g}"]
 
-    # arcs: one circuit per load group, one ramp per arc, one instance per load
+    # common slew grid
     slews = None
     for plan in plans:
         cell_slews, _ = grids[plan.grid_cell]
@@ -209,6 +241,7 @@ def build(corner, plans, netlists, grids):
             raise ValueError(f"{plan.cell}: its kit grid has other slews than the first cell's")
         slews = cell_slews
 
+    # arcs: one circuit per load group, one ramp per arc, one instance per load
     for group, settings in GROUPS.items():
         lines = _header(f"jorel characterise, {group} arcs, corner {corner.name}", corner, plans, netlists)
         runs = []
@@ -249,6 +282,7 @@ def build(corner, plans, netlists, grids):
         file = f"{group}.cir"
         session.files[file] = "\n".join(lines + [".end", ""])
 
+        # saved vectors
         saved = []
         for number, run in enumerate(runs):
             saved.append(f"v(in_{group}{number})")
@@ -258,6 +292,7 @@ def build(corner, plans, netlists, grids):
                 saved += [f"{source}#branch" for source in instance.senses.values()]
         control.lines += [f"source {file}", "save " + " ".join(saved)]
 
+        # one transient per input slew
         max_load = max(load for run in runs for _, load, _ in run.instances)
         settle = settings["settle_ns"] + SETTLE_NS_PER_PF * max_load
         step = settings["step_ns"]
@@ -273,6 +308,8 @@ def build(corner, plans, netlists, grids):
                 control.lines.append(f"alter @{run.source}[pulse] = [ 0 {_number(run.swing)} {_number(t1)}n "
                                      f"{_number(ramp)}n {_number(ramp)}n {_number(settle)}n 1000 ]")
             control.lines.append(f"tran {_number(step)}n {_number(stop)}n 0 {_number(step)}n")
+
+            # measurements
             for number, run in enumerate(runs):
                 first_out = "rise" if run.arc.sense == "positive_unate" else "fall"
                 second_out = "fall" if first_out == "rise" else "rise"
@@ -304,6 +341,7 @@ def build(corner, plans, netlists, grids):
                         control.measure(f"{key}.out_{window}", f"find {out} at={_number(end - step)}n")
             control.lines.append("destroy all")
 
+    # session file
     control.lines.append(f'echo "end" >> {RESULTS}')
     session.files[MAIN] = "\n".join(main + ["", ".control"] + control.lines + [".endc", ".end", ""])
     session.expected = control.expected

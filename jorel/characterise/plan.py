@@ -8,12 +8,6 @@ from dataclasses import dataclass
 
 from ..retarget.table import lookup
 
-# Kit cell whose index grid each cell takes. A cell with two kit cells in its
-# counterpart takes the grid of the one that drives X.
-GRID_CELLS = {
-    "jorel_lsbuf_lh_en_1": "sky130_fd_sc_hd__lpflow_inputiso0p_1",
-}
-
 TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|()])")
 
 
@@ -110,7 +104,7 @@ class Arc:
 @dataclass(frozen=True)
 class Plan:
     cell:       str
-    kit:        str
+    kit:        tuple      # counterpart chain; its last cell drives X and gives the grid
     grid_cell:  str
     function:   str
     inputs:     tuple
@@ -190,8 +184,8 @@ def plan(cell):
 
     return Plan(
         cell       = cell,
-        kit        = table.kit,
-        grid_cell  = GRID_CELLS.get(cell, table.kit),
+        kit        = tuple(table.kit),
+        grid_cell  = table.kit[-1],
         function   = table.function,
         inputs     = inputs,
         output     = table.outputs[0],

@@ -232,8 +232,8 @@ class Words:
             return 0
         return self.items[min(self.at, len(self.items) - 1)][1]
 
-    def error(self, message):
-        return DefError(f"{self.path} line {self.line}: {message}")
+    def error(self, message, line=None):
+        return DefError(f"{self.path} line {line or self.line}: {message}")
 
     def take(self):
         if self.at >= len(self.items):
@@ -658,7 +658,7 @@ class Reader:
         while words.peek() == "(":
             corners.append(words.point(corners[-1] if corners else None))
         if len(corners) < (2 if key == "LAYER" else 3):
-            raise words.error(f"pin shape on {layer} has too few points")
+            raise words.error(f"pin shape on {layer} has too few points", line)
         return "pin", layer, merged([(x, y, x, y) for x, y, _ in corners]), line
 
 

@@ -22,10 +22,10 @@ def folders(out=None):
     """Where each view goes: the repository's view folders, or one tree under out."""
     if out is None:
         build_folder = ROOT / "build"
-        return {"gds": build_folder / "gds", "cells": ROOT / "cells", "lef": ROOT / "lef",
+        return {"gds": build_folder / "gds", "mag": ROOT / "mag", "lef": ROOT / "lef",
                 "cdl": ROOT / "cdl", "report": build_folder / "report"}
     out = Path(out)
-    return {name: out / name for name in ("gds", "cells", "lef", "cdl", "report")}
+    return {name: out / name for name in ("gds", "mag", "lef", "cdl", "report")}
 
 
 # -----------------------------------------------------------------------------
@@ -104,7 +104,7 @@ def retarget(cell, glb_text="", path=None, out=None, log=None):
         lef.write(cell_table, result.drawing, scratch / f"{cell}.lef")
         report.write(scratch / f"{cell}.json",
                      report.data(cell_table, path_used, reason, rows, circuit, result))
-        for name, suffix in (("gds", "gds"), ("cells", "mag"), ("cdl", "cdl"), ("lef", "lef"),
+        for name, suffix in (("gds", "gds"), ("mag", "mag"), ("cdl", "cdl"), ("lef", "lef"),
                              ("report", "json")):
             target = where[name] / f"{cell}.{suffix}"
             data = (scratch / f"{cell}.{suffix}").read_bytes()

@@ -13,12 +13,13 @@ FOLDER = Path(__file__).resolve().parent
 # Registry
 # -----------------------------------------------------------------------------
 
-MODULES = {
-    "jorel_clamp0_1": "clamp0_1",
-    "jorel_clamp1_1": "clamp1_1",
-    "jorel_lsbuf_lh_cmls_1": "lsbuf_lh_cmls_1",
-    "jorel_lsbuf_lh_en_1": "lsbuf_lh_en_1",
-}
+# Every module of this folder but these holds one cell, named jorel_ and the
+# module's name, with its table in TABLE. No module imports PDKMaster at its
+# top, so the tables can be read where PDKMaster does not load.
+SHARED = ("__init__", "__main__", "cell", "common", "tables")
+
+MODULES = {f"jorel_{path.stem}": path.stem
+           for path in sorted(FOLDER.glob("*.py")) if path.stem not in SHARED}
 
 
 class SourceError(RuntimeError):
@@ -46,13 +47,37 @@ class _Sources(Mapping):
             raise SourceError(f"{cell}: source module failed to import: {error}") from error
 
     def __iter__(self):
-        return iter(MODULES)
+        return iter(sorted(MODULES))
+
+    def __len__(self):
+        return len(MODULES)
+
+
+class _Tables(Mapping):
+
+    def __getitem__(self, cell):
+        module = SOURCES[cell]
+        table = getattr(module, "TABLE", None)
+        if table is None:
+            raise SourceError(f"{cell}: source module {MODULES[cell]} has no TABLE")
+        if table.name != cell:
+            raise SourceError(f"{cell}: the table in {MODULES[cell]}.py is named {table.name}")
+        return table
+
+    def __iter__(self):
+        return iter(sorted(MODULES))
 
     def __len__(self):
         return len(MODULES)
 
 
 SOURCES = _Sources()
+TABLES = _Tables()
+
+
+def cells():
+    """Every cell with a source module, in name order."""
+    return list(TABLES)
 
 
 def _module(cell):

@@ -2,19 +2,32 @@
 # clamp0_1.py                Source cell of the clamp-0 isolation cell
 # =============================================================================
 
-from c4m.flexcell import activecolumnscell as _acc
+from functools import cache
 
-from . import common
+from .cell import ISO0, CellTable
 
 NAME = "jorel_clamp0_1"
+
+TABLE = CellTable(
+    name      = NAME,
+    function  = "A&!ISO",
+    inputs    = ("A", "ISO"),
+    outputs   = ("X",),
+    drive     = 1,
+    kit       = (ISO0,),
+    isolation = "ISO",
+    clamp     = "0",
+)
 
 # X = A & !ISO, as an inverter on A followed by NOR2(A_N, ISO)
 INTERNAL_NETS = ("A_N", "X_PU")
 
 
-class Clamp0(_acc.ActiveColumnsCell):
+class Generator:
 
     def build_generator(self):
+        from . import common
+
         circuit = self.circuit
         w_size = common.W_SIZE
 
@@ -125,6 +138,20 @@ class Clamp0(_acc.ActiveColumnsCell):
         )
 
 
+# PDKMaster keeps one cell per name and checks its class, so the class is
+# made once, on first use.
+@cache
+def cell_class():
+    from c4m.flexcell import activecolumnscell
+
+    class Clamp0(Generator, activecolumnscell.ActiveColumnsCell):
+        pass
+
+    return Clamp0
+
+
 def build():
-    cell = common.build_cell(NAME, Clamp0)
+    from . import common
+
+    cell = common.build_cell(NAME, cell_class())
     return cell.circuit, cell.layout

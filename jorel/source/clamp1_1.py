@@ -2,22 +2,35 @@
 # clamp1_1.py                Source cell of the clamp-1 isolation cell
 # =============================================================================
 
-from c4m.flexcell import activecolumnscell as _acc
+from functools import cache
 
-from . import common
+from .cell import ISO1, CellTable
 
 NAME = "jorel_clamp1_1"
+
+TABLE = CellTable(
+    name      = NAME,
+    function  = "A|ISO",
+    inputs    = ("A", "ISO"),
+    outputs   = ("X",),
+    drive     = 1,
+    kit       = (ISO1,),
+    isolation = "ISO",
+    clamp     = "1",
+)
 
 # X = A | ISO, as NOR2(A, ISO) followed by an inverter
 INTERNAL_NETS = ("X_N", "X_N_PU")
 
 
-class Clamp1(_acc.ActiveColumnsCell):
+class Generator:
     # Laid out as flexcell's or2 generator, with the cell's own net names and
     # every device at minimum width. The flexcell or2_x1 draws its output
     # inverter at the maximum width instead.
 
     def build_generator(self):
+        from . import common
+
         circuit = self.circuit
         w_size = common.W_SIZE
 
@@ -126,6 +139,20 @@ class Clamp1(_acc.ActiveColumnsCell):
         )
 
 
+# PDKMaster keeps one cell per name and checks its class, so the class is
+# made once, on first use.
+@cache
+def cell_class():
+    from c4m.flexcell import activecolumnscell
+
+    class Clamp1(Generator, activecolumnscell.ActiveColumnsCell):
+        pass
+
+    return Clamp1
+
+
 def build():
-    cell = common.build_cell(NAME, Clamp1)
+    from . import common
+
+    cell = common.build_cell(NAME, cell_class())
     return cell.circuit, cell.layout

@@ -3,10 +3,28 @@
 # =============================================================================
 
 import sys
+from functools import cache
 
-from . import common
+from .cell import (CONTENTION, LATCH, LOW_DOMAIN_INPUTS, LOW_DOMAIN_WIDTHS, LSBUF,
+                   SHIFTER_SUPPLIES, CellTable)
 
 NAME = "jorel_lsbuf_lh_cmls_1"
+
+TABLE = CellTable(
+    name       = NAME,
+    function   = "A",
+    inputs     = ("A",),
+    outputs    = ("X",),
+    drive      = 1,
+    kit        = (LSBUF,),
+    supplies   = SHIFTER_SUPPLIES,
+    domains    = LOW_DOMAIN_INPUTS,
+    widths     = LOW_DOMAIN_WIDTHS,
+    overrides  = CONTENTION,
+    latch      = LATCH,
+    style      = "corridor",
+    sites      = 9,
+)
 
 # X = A, with A swinging from vss to vddl
 INTERNAL_NETS = ("A_N", "X_N", "X_N_PU", "A_H", "A_H_PU", "A_H_PD")
@@ -76,10 +94,20 @@ PIN_COLUMNS = {
 }
 
 
-class LevelShifter(common.DrawnCell):
-    plan = sys.modules[__name__]
+# PDKMaster keeps one cell per name and checks its class, so the class is
+# made once, on first use.
+@cache
+def cell_class():
+    from . import common
+
+    class LevelShifter(common.DrawnCell):
+        plan = sys.modules[__name__]
+
+    return LevelShifter
 
 
 def build():
-    cell = common.build_cell(NAME, LevelShifter)
+    from . import common
+
+    cell = common.build_cell(NAME, cell_class())
     return cell.circuit, cell.layout

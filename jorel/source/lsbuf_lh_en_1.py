@@ -3,10 +3,30 @@
 # =============================================================================
 
 import sys
+from functools import cache
 
-from . import common
+from .cell import (CONTENTION, ISO0, LATCH, LOW_DOMAIN_INPUTS, LOW_DOMAIN_WIDTHS, LSBUF,
+                   SHIFTER_SUPPLIES, CellTable)
 
 NAME = "jorel_lsbuf_lh_en_1"
+
+TABLE = CellTable(
+    name       = NAME,
+    function   = "A&!ISO",
+    inputs     = ("A", "ISO"),
+    outputs    = ("X",),
+    drive      = 1,
+    kit        = (LSBUF, ISO0),
+    supplies   = SHIFTER_SUPPLIES,
+    domains    = LOW_DOMAIN_INPUTS,
+    isolation  = "ISO",
+    clamp      = "0",
+    widths     = LOW_DOMAIN_WIDTHS,
+    overrides  = CONTENTION,
+    latch      = LATCH,
+    style      = "corridor",
+    sites      = 9,
+)
 
 # X = A & !ISO, with A swinging from vss to vddl and ISO from vss to vdd. The
 # shifter is that of jorel_lsbuf_lh_cmls_1, with a NOR2 of X_N and ISO in
@@ -82,10 +102,20 @@ PIN_COLUMNS = {
 }
 
 
-class LevelShifter(common.DrawnCell):
-    plan = sys.modules[__name__]
+# PDKMaster keeps one cell per name and checks its class, so the class is
+# made once, on first use.
+@cache
+def cell_class():
+    from . import common
+
+    class LevelShifter(common.DrawnCell):
+        plan = sys.modules[__name__]
+
+    return LevelShifter
 
 
 def build():
-    cell = common.build_cell(NAME, LevelShifter)
+    from . import common
+
+    cell = common.build_cell(NAME, cell_class())
     return cell.circuit, cell.layout

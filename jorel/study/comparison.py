@@ -2,6 +2,7 @@
 # comparison.py              Central cells beside the kit, from bench logs
 # =============================================================================
 
+import itertools
 import math
 import re
 from dataclasses import dataclass, field, replace
@@ -9,6 +10,7 @@ from pathlib import Path
 
 from ..characterise import corners as corner_table
 from ..checks.area import outline
+from ..source import TABLES
 
 ROOT = Path(__file__).resolve().parents[2]
 RUN = ROOT / "build" / "signoff" / "jorel"
@@ -51,18 +53,24 @@ class Cell:
         return "kit_low_pw" if self.shifter else "kit_leak_pw"
 
 
-ISO_STATES = ("a0_iso0", "a0_iso1", "a1_iso0", "a1_iso1")
-HISTORIES  = ("a0", "a1")
-SHIFTER    = f"{KIT}__lpflow_lsbuf_lh_isowell_tap_1"
+HISTORIES = ("a0", "a1")
 
-CELLS = (
-    Cell("jorel_lsbuf_lh_cmls_1", (SHIFTER,), HISTORIES,
-         ("sleep.latch_mv", "swing.drop_mv", "sequence.vddl_ua"), True),
-    Cell("jorel_lsbuf_lh_en_1", (SHIFTER, f"{KIT}__lpflow_inputiso0p_1"), ISO_STATES,
-         ("sleep.hold_mv", "sleep.latch_mv", "swing.drop_mv", "sequence.vddl_ua"), True),
-    Cell("jorel_clamp0_1", (f"{KIT}__lpflow_inputiso0p_1",), ISO_STATES, ("sleep.hold_mv",), False),
-    Cell("jorel_clamp1_1", (f"{KIT}__lpflow_inputiso1p_1",), ISO_STATES, ("sleep.hold_mv",), False),
-)
+
+def cell_of(table):
+    """The comparison's view of a cell table."""
+    own = []
+    if table.clamp:
+        own.append("sleep.hold_mv")
+    if table.latch:
+        own.append("sleep.latch_mv")
+    if table.has_vddl:
+        own += ["swing.drop_mv", "sequence.vddl_ua"]
+    states = tuple("_".join(f"{pin.lower()}{value}" for pin, value in zip(table.inputs, values))
+                   for values in itertools.product((0, 1), repeat=len(table.inputs)))
+    return Cell(table.name, tuple(table.kit), states, tuple(own), table.has_vddl)
+
+
+CELLS = tuple(cell_of(TABLES[name]) for name in TABLES)
 
 # rows of the table of figures without a counterpart, in this order
 OWN = {

@@ -8,7 +8,7 @@ from .files import write_text
 MAX_TRANSITION = 1.5
 INDEX = '"1, 2, 3, 4, 5, 6, 7"'
 
-# stated VDDL range of the shifters' low domain, and VPWR's
+# input (VDDL) and output (VPWR) ranges of JOREL Architecture section 3
 VDDL_RANGE = (1.08, 1.95)
 VPWR_RANGE = (1.60, 1.95)
 

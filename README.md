@@ -88,16 +88,43 @@ unchanged with A = 1.
 The other five cells of the JOREL Architecture (section 2) are listed as
 pending.
 
+Each cell is defined once, in the table (`TABLE = CellTable(...)`) of its
+source module jorel/source/NAME.py, where NAME is the cell name without
+jorel_. The CellTable class and the entries that the cells share are in
+jorel/source/cell.py. The Makefile, the block, the retargeter, the sleep
+bench, the kit comparison and the delay, swing and sequence decks read their
+cells from these tables, and `python3 -m jorel.source` prints the list. A new
+cell is added with the files below.
+
+| file | change |
+|---|---|
+| jorel/source/NAME.py | new source module, with the source cell and its TABLE |
+| signoff/pending | a row for every item of the cell that is not met yet |
+| blocks/xdom/rtl/xdom.v, blocks/xdom/domains.toml | an instance of the cell in the block, and its [[cell]] entry as a crossing cell |
+
+`make benches` then regenerates the delay, swing and sequence decks in
+benches/ and signoff/jorel_cells.toml, which signoff/jorel.toml includes and
+which holds the cell list, the VDDL bias of the cells with a low-domain input
+and the bench entries that name cells. [[rebuilt]] compares both with the
+ones just generated. tests/test_cell_lists.py holds the generated entries and
+blocks/xdom/domains.toml equal to the tables, so a missing entry fails the
+unit tests. The source table and the views are written by `make tables` and
+`make views`. The block must use the cell, because signoff's routed check
+wants every cell of the library in a routed block and `jorel check-crossings`
+fails where a library cell is not used (section 5).
+
 ## 3. Retargeter
 
 `python -m jorel retarget CELL [--glb CLASS=SCALE,...] [--source pdkmaster|fallback] [--out DIR]`
 writes the GDS, the .mag (saved by Magic from the GDS through
 scripts/gds2mag.tcl), the LEF, the CDL written from the retargeted circuit
 and a JSON report. Without `--out` the views go to the repository's view
-folders. `make cells` writes them under build/, and `make views` copies them,
-with the Liberty and Verilog of section 4, into cells/, lef/, cdl/, lib/ and
-verilog/, where they are committed and compared by signoff. The Verilog model
-is written by the characteriser, because its delays come from the Liberty.
+folders. `make cells` writes them under build/ (the .mag views in
+build/mag/), and `make views` copies them, with the Liberty and Verilog of
+section 4, into mag/, lef/, cdl/, lib/ and verilog/, where they are committed
+and compared by signoff. The folders are named as in the kit's libs.ref. The
+Verilog model is written by the characteriser, because its delays come from
+the Liberty.
 
 The device table of each cell is read by one of the two paths below. Both give
 byte-equal views, and the report names the path used and the reason for a
@@ -208,15 +235,16 @@ results into lib/ and verilog/, where [[rebuilt]] compares them.
 
 Leakage is the power drawn from VPWR, VPB and VDDL. With VDDL on, a state is
 taken at gmin 1e-15 where a hundredfold smaller gmin moves it by less than 5%,
-else at 1e-16 against 1e-18 (a few states under 1 pW need it), and an
-unresolved figure stops the run.
+else at 1e-16 against 1e-18, and an unresolved figure stops the run. The gmin
+steps and solver options of the session are explained in
+jorel/characterise/deck.py, section "Solver settings".
 
 Sleep is analysed one case at a time, a case being one cell entering sleep
 from one history, each in an ngspice run of its own on one thread. The deck
-sets the sleep tolerances itself (abstol 1e-18, vntol 1e-9, reltol 1e-5),
-because at ngspice's default abstol the femtoampere currents that hold a node
-in sleep are lost and a latch settles wherever the numerical error takes it.
-The steps of a case are listed below.
+sets its own tolerances (abstol 1e-18, vntol 1e-9, reltol 1e-5) and gmin. The
+reasons for them, and for reaching gmin 1e-19 by a transient, are given in
+jorel/characterise/sleep.py, sections "Method" and "Deck". The steps of a
+case are listed below.
 
 | step | run |
 |---|---|
@@ -227,9 +255,7 @@ The steps of a case are listed below.
 | stability | a transient with each latch node moved 10 mV toward the other rail, with steps of at most 1 ms; the state is stable when every node comes back within 1 mV, and the run stops there or fails the state after 10 s |
 | figure | every stable state must move by less than 5% between the two gmins, and the worst one is the case's figure |
 
-Newton at gmin 1e-19 leaves a latch state for the latch's metastable point at
--40 C however it is seeded, so the smaller gmin is reached by a transient. A
-cell without latch nodes has nothing to displace, and its one state counts as
+A cell without latch nodes has nothing to displace, and its one state counts as
 stable. The sleep view holds the worst stable state of each input state over
 both histories, and build/characterise/points/CELL.json holds every stable
 state with its node voltages and each device's threshold, for `jorel
@@ -242,7 +268,10 @@ JOREL Architecture (section 12). Both gave byte-equal Liberty files.
 `.ci/run` prints the time of every stage.
 
 The benches in benches/ (sleep, swing, delay, sequence) run each cell beside
-its kit counterpart. Swing, delay and sequence are ngspice decks. The sleep
+its kit counterpart. Swing, delay and sequence are ngspice decks generated
+from the cell tables by `jorel bench-decks`. `make bench-decks` writes them
+into build/benches/, `make benches` copies them into benches/, and
+[[rebuilt]] compares the committed decks with the generated ones. The sleep
 bench, benches/sleep.py, is a signoff command that runs the sleep method above
 on every cell and kit chain from each history, several runs at once, and
 prints the figures of the table below. The kit's lsbuf_lh_isowell_tap_1 into
@@ -281,10 +310,11 @@ signoff/jorel.toml and the example for users.
 
 The flow is OpenROAD-flow-scripts on sky130hd, configured in
 blocks/xdom/config.mk, with the JOREL views of build/ as ADDITIONAL_LEFS,
-ADDITIONAL_LIBS and ADDITIONAL_GDS (written by Magic from the .mag views) and
-the jorel_dbl site as ADDITIONAL_SITES. The domain modules are kept through
-synthesis, so every instance name starts with low/ or high/. The block's own
-Tcl does the rest, in the order below.
+ADDITIONAL_LIBS and ADDITIONAL_GDS and the jorel_dbl site as
+ADDITIONAL_SITES. `make block-gds` writes the GDS with Magic from build/mag/,
+and the block's cell list is read from the cell tables. The domain modules
+are kept through synthesis, so every instance name starts with low/ or high/.
+The block's own Tcl does the rest, in the order below.
 
 | script | step |
 |---|---|
@@ -320,10 +350,44 @@ counts again after VDDL returns. The timing report times the low domain on the
 kit's nearest low-voltage views, because the low-domain library is not built
 yet.
 
-## 6. Packages
+## 6. Use in an ORFS design
 
-The venv is built from requirements.txt with the versions below, all served by
-PyPI as named in the request.
+The cells are double-height (5.44 um) and stand on the jorel_dbl site, 0.46 by
+5.44 um. A design of one's own on the sky130hd platform of
+OpenROAD-flow-scripts takes them through the settings below, which
+blocks/xdom/config.mk sets for the block from the views in build/.
+
+| setting | value |
+|---|---|
+| ADDITIONAL_LEFS | lef/jorel_site.lef and lef/CELL.lef of every cell |
+| ADDITIONAL_LIBS | lib/jorel__tt_025C_1v80.lib |
+| ADDITIONAL_GDS | CELL.gds of every cell, written by Magic from mag/CELL.mag through scripts/mag2gds.tcl, as `make block-gds` does from build/mag/ |
+| ADDITIONAL_SITES | jorel_dbl |
+
+ORFS passes ADDITIONAL_SITES to initialize_floorplan, which then lays out
+jorel_dbl rows beside the unithd rows. A cell must stand with its lower edge
+on a VGND rail, an even number of unithd rows above the core's lower edge, as
+floorplan.tcl places the block's crossing cells (R0). pdngen's followpins
+would put VPWR on the top edge of a jorel_dbl row, which is a VGND rail, so
+pdn.tcl removes those rows before the grid is defined and vddl.tcl
+(POST_PDN_TCL) creates them again after pdngen. The VDDL pin of the
+shifters needs a global connection of its own, which pdn.tcl adds.
+
+An instance marked with set_dont_touch before global_connect keeps its supply
+pins unconnected. OpenROAD warns ODB-0383 and skips it. In an openroad run on
+the block's 2_1_floorplan.odb with set_dont_touch on one flip-flop before
+global_connect, its VGND, VNB, VPB and VPWR pins stayed on no net. The xdom
+block calls no set_dont_touch.
+floorplan.tcl (FOOTPRINT_TCL) fixes the crossing cells by placement status
+FIRM only, and pdn.tcl (PDN_TCL) runs global_connect after it, so the
+connection reaches every instance. The block's scripts, in the order of the
+table in section 5, are the reference for a design of one's own.
+
+## 7. Packages
+
+The venv is built from requirements.txt with the versions below. PyPI serves
+PDKMaster, c4m-flexcell and c4m-pdk-sky130 under the names of JOREL
+Architecture section 5, so no substitute package is used.
 
 | package | version |
 |---|---|
@@ -333,18 +397,20 @@ PyPI as named in the request.
 | klayout (Python module) | 0.30.12 |
 | pytest | 9.2.0 |
 
-## 7. Repository
+## 8. Repository
+
+The repository holds the folders below.
 
 | path | content |
 |---|---|
-| jorel/ | the Python package: source cells, retargeter, views, characteriser, checks, study |
+| jorel/ | the Python package: source cells with their cell tables, retargeter, views, characteriser, checks, study |
 | scripts/ | Magic Tcl used by the retargeter and the block (gds2mag.tcl, mag2gds.tcl) |
-| cells/, lef/, cdl/ | committed views, written by `make views` |
+| mag/, lef/, cdl/ | committed views, written by `make views` |
 | lib/, verilog/ | committed Liberty and Verilog models, written by `make lib` |
 | sources/ | source tables of the fallback path, written by `make tables` |
-| benches/ | ngspice testbenches that signoff runs on the extracted cells |
+| benches/ | testbenches that signoff runs on the extracted cells: sleep.py, and the delay, swing and sequence decks that `make benches` writes |
 | blocks/xdom/ | the two-domain block: RTL, SDC, ORFS configuration, floorplan and power Tcl, domains, simulation and timing scripts |
 | reports/ | xdom_timing.md, written by `make block-timing` |
-| signoff/ | jorel.toml, the locked jorel.limits.toml, and pending |
+| signoff/ | jorel.toml, jorel_cells.toml (written by `make benches`), the locked jorel.limits.toml and lowkit.limits.toml, and pending |
 | tests/ | pytest; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
 | doc/ | design_review.rst, kit_comparison.rst |
