@@ -55,19 +55,26 @@ def run_session(session, folder, ngspice="ngspice"):
         raise CharacteriseError(f"corner {session.corner.name}: {error}") from None
 
 
+def port_role(plan, port):
+    """A port's role in the sleep and bench decks: the domain of an input (low
+    or high), the isolation enable (iso), the output (out) or its supply."""
+    if port in plan.inputs:
+        return "iso" if port == plan.isolation else "low" if port in plan.low_inputs else "high"
+    if port == plan.output:
+        return "out"
+    if port in ("VGND", "VNB"):
+        return "VGND"
+    if port in ("VPWR", "VPB", "VDDL"):
+        return port
+    return None
+
+
 def sleep_cell(plan, extracted, devices=True):
     """The sleep view of a cell of ours: its ports' roles and its latch, by extracted name."""
     roles = {}
     for port in extracted.ports:
-        if port in plan.inputs:
-            roles[port] = "iso" if port == plan.isolation else "low" if port in plan.low_inputs else "high"
-        elif port == plan.output:
-            roles[port] = "out"
-        elif port in ("VGND", "VNB"):
-            roles[port] = "VGND"
-        elif port in ("VPWR", "VPB", "VDDL"):
-            roles[port] = port
-        else:
+        roles[port] = port_role(plan, port)
+        if roles[port] is None:
             raise CharacteriseError(f"{plan.cell}: port {port} of the extracted netlist is not in the cell table")
     by_lower = {net.lower(): net for net in extracted.internal}
     missing = [net for net in plan.latch if net.lower() not in by_lower]

@@ -10,6 +10,7 @@ from pathlib import Path
 from ..source import SOURCES, TABLES
 from ..views.files import write_text
 from . import corners as corner_table
+from . import port_role
 from .counterparts import KIT, ROLES
 from .plan import evaluate, parse
 from .plan import plan as plan_cell
@@ -81,20 +82,11 @@ class Cell:
     internal: tuple    # nets seeded in the swing bench, lower case
 
 
-def roles_of(table):
-    roles = {}
-    for port in table.ports:
-        if port in table.inputs:
-            roles[port] = ("iso" if port == table.isolation else
-                           "low" if table.domains.get(port) == "VDDL" else "high")
-        elif port in table.outputs:
-            roles[port] = "out"
-        elif port in ("VGND", "VNB"):
-            roles[port] = "VGND"
-        elif port in ("VPWR", "VPB", "VDDL"):
-            roles[port] = port
-        else:
-            raise DeckError(f"{table.name}: port {port} has no role")
+def roles_of(plan, ports):
+    roles = {port: port_role(plan, port) for port in ports}
+    unknown = [port for port, role in roles.items() if role is None]
+    if unknown:
+        raise DeckError(f"{plan.cell}: port {unknown[0]} has no role")
     return roles
 
 
@@ -102,8 +94,9 @@ def cells(names=None):
     found = []
     for name in names or list(TABLES):
         table = TABLES[name]
+        plan = plan_cell(name)
         internal = tuple(net.lower() for net in getattr(SOURCES[name], "INTERNAL_NETS", ()))
-        found.append(Cell(name, table, plan_cell(name), roles_of(table), internal))
+        found.append(Cell(name, table, plan, roles_of(plan, table.ports), internal))
     return found
 
 
