@@ -4,7 +4,6 @@
 
 import math
 import shutil
-import stat
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -330,13 +329,6 @@ def test_negative_slew_fails(tmp_path):
 # ngspice runs that go wrong
 # -----------------------------------------------------------------------------
 
-def _fake_ngspice(tmp_path, body):
-    path = tmp_path / "fake-ngspice"
-    path.write_text("#!/bin/sh\n" + body + "\n")
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return str(path)
-
-
 @pytest.mark.parametrize("body, message", [
     ("echo 'corner tt' > results.txt; echo end >> results.txt", "missing"),
     ("echo 'doAnalyses: TRAN:  Timestep too small'; exit 0", "too small"),
@@ -344,10 +336,10 @@ def _fake_ngspice(tmp_path, body):
     ("exit 0", "wrote no"),
     ("echo 'corner tt' > results.txt", "end early"),
 ])
-def test_ngspice_output_missing_or_garbled(tmp_path, body, message):
+def test_ngspice_output_missing_or_garbled(tmp_path, fake_ngspice, body, message):
     cell, session = _session(tmp_path)
     with pytest.raises(CharacteriseError, match=message):
-        run_session(session, tmp_path / "run", ngspice=_fake_ngspice(tmp_path, body))
+        run_session(session, tmp_path / "run", ngspice=fake_ngspice(body))
 
 
 def test_missing_ngspice(tmp_path):
@@ -395,11 +387,11 @@ def test_vddl_current_counts_at_its_level(tmp_path):
     assert result.leakage["A"] == pytest.approx(2 * 1e-12 * 1.8 - 2e-12 * 1.2)
 
 
-def test_missing_kit_spice_set_up(tmp_path, monkeypatch):
+def test_missing_kit_spice_set_up(tmp_path, fake_ngspice, monkeypatch):
     cell, session = _session(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(CharacteriseError, match="ngspice set-up"):
-        run_session(session, tmp_path / "run", ngspice=_fake_ngspice(tmp_path, "exit 0"))
+        run_session(session, tmp_path / "run", ngspice=fake_ngspice("exit 0"))
 
 
 def test_delay_just_past_its_window_fails(tmp_path):

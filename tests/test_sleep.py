@@ -2,7 +2,6 @@
 # test_sleep.py              Sleep states: deck, seeds, merging and pickers
 # =============================================================================
 
-import stat
 
 import pytest
 
@@ -249,13 +248,6 @@ def test_results_must_be_whole(text, message):
     assert read_results("case nokit.a0\nop.0 1e-12\nend\n", ["op.0"], "case nokit.a0") == {"op.0": 1e-12}
 
 
-def _fake(tmp_path, body):
-    path = tmp_path / "fake-ngspice"
-    path.write_text("#!/bin/sh\n" + body + "\n")
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return str(path)
-
-
 @pytest.mark.parametrize("body, message", [
     ("echo 'doAnalyses: TRAN:  Timestep too small'; exit 0", "too small"),
     ("exit 3", "exit status 3"),
@@ -263,10 +255,10 @@ def _fake(tmp_path, body):
     ("echo 'case nokit.a0' > sleep.txt", "end early"),
     ("echo 'case nokit.a1' > sleep.txt; echo end >> sleep.txt", "start"),
 ])
-def test_a_run_that_goes_wrong_fails(tmp_path, body, message):
+def test_a_run_that_goes_wrong_fails(tmp_path, fake_ngspice, body, message):
     case = sleep.case("nokit.a0", [clamp()], VDD, 1.2, 0)
     with pytest.raises(SleepError, match=message):
-        sleep.run(case, [], tmp_path / "run", None, ngspice=_fake(tmp_path, body))
+        sleep.run(case, [], tmp_path / "run", None, ngspice=fake_ngspice(body))
 
 
 def test_missing_ngspice_fails(tmp_path):

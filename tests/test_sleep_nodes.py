@@ -272,6 +272,7 @@ def test_continuation_lines_and_spaced_parameters_are_read(tmp_path):
     (".ends one_side", "", "has no .ends"),
     (".ends one_side", ".param size=1\n.ends one_side",
      "line 11: .param inside the subcircuit is not read"),
+    (".subckt one_side", "+ w=1\n.subckt one_side", "line 2: continuation with no line before it"),
 ])
 def test_unreadable_netlist_fails(tmp_path, old, new, message):
     path = netlist_edited(tmp_path, (old, new))

@@ -4,7 +4,8 @@
 
 from . import netlist, sleep, sleep_cases
 from ..source import TABLES
-from .counterparts import KIT, LATCH, ROLES, chains as kit_chains
+from .counterparts import KIT, LATCH, ROLES, longest
+from .counterparts import chains as kit_chains
 from .plan import plan as plan_cell
 
 
@@ -51,11 +52,11 @@ def cases(extracted, vdd, vddl, cells=None):
 
 def serving(name, chains):
     """(chain, counted): the longest chain run that starts with the cell's kit."""
-    kit = tuple(TABLES[name].kit)
-    found = [chain for chain in chains if chain[:len(kit)] == kit]
-    if not found:
+    kit = TABLES[name].kit
+    found = longest(kit, chains)
+    if found is None:
         raise sleep.SleepError(f"no kit chain was run for {name}")
-    return max(found, key=len), len(kit)
+    return found, len(kit)
 
 
 class Figures:

@@ -514,6 +514,7 @@ def swing_deck(cell_list, kit_path=None):
         rails = {"vpwr": "vpwr", "vddl": "vddl", "vgnd": "vgnd"}
         gap_rails = {"vpwr": "vpwr_gap", "vddl": "vddl_gap", "vgnd": "vgnd"}
         sensor_lines, instances, loads, cell_seeded = [], [], [], []
+        open_states = gap_states(cell)
         for values in states(cell):
             state = state_label(cell, values)
             name = f"{tag}_{state}"
@@ -539,10 +540,10 @@ def swing_deck(cell_list, kit_path=None):
                 cell_seeded.append(Seeded(part_name, kit_nets[part], f"out_{part_name}", part_name))
                 sensed_kit.append((part_name, kit_supply_roles(part)))
             kit_states.append((kit_name, parts))
-            if cell.table.has_vddl and values in gap_states(cell):
+            if values in open_states:
                 drops.append((cell, name, values, False))
 
-        for values in gap_states(cell):
+        for values in open_states:
             name = f"gap_{tag}_{state_label(cell, values)}"
             instances += our_instance(cell, name, swing_inputs(cell, values, True), gap_rails)
             loads.append(f"C{name} out_{name} 0 {LOAD}")

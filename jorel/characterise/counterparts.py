@@ -5,7 +5,7 @@
 from ..source import TABLES
 from ..source.cell import ISO0, ISO1, KIT, LSBUF
 
-__all__ = ["ISO0", "ISO1", "KIT", "LSBUF", "ROLES", "LATCH", "chains"]
+__all__ = ["ISO0", "ISO1", "KIT", "LSBUF", "ROLES", "LATCH", "chains", "longest"]
 
 # role of each port: a supply, the isolation enable, an input of the VDDL
 # domain (low) or of VPWR's (high), or the output
@@ -22,6 +22,12 @@ LATCH = {LSBUF: ("a_714_58", "a_620_911")}
 # Chains
 # -----------------------------------------------------------------------------
 
+def longest(kit, chains):
+    """The longest of the chains that starts with the kit chain, or None."""
+    found = [chain for chain in chains if tuple(chain[:len(kit)]) == tuple(kit)]
+    return max(found, key=len) if found else None
+
+
 def chains(cells):
     """{cell: (chain, counted)}. A cell's counterpart is the kit chain of its
     table. It runs inside the longest chain of the cells that starts with it,
@@ -32,6 +38,5 @@ def chains(cells):
         unknown = [part for part in kit if part not in ROLES]
         if unknown:
             raise KeyError(f"{cell}: the kit cell {unknown[0]} has no port roles")
-        longest = max((other for other in kits.values() if other[:len(kit)] == kit), key=len)
-        found[cell] = (longest, len(kit))
+        found[cell] = (longest(kit, kits.values()), len(kit))
     return found

@@ -34,19 +34,21 @@ def read(cell, folder):
     return found[cell]
 
 
-def _statements(text, path):
-    lines = []
-    for raw in text.splitlines():
+def statements(text, path):
+    """[(line number, statement)] with continuation lines joined and comments dropped."""
+    found = []
+    for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{path}: continuation before any statement")
-            lines[-1] += " " + line[1:]
+            if not found:
+                raise NetlistError(f"{path}, line {number}: continuation with no line before it")
+            start, before = found[-1]
+            found[-1] = (start, f"{before} {line[1:]}")
             continue
-        lines.append(line)
-    return lines
+        found.append((number, line))
+    return found
 
 
 def parse(text, path):
@@ -54,7 +56,7 @@ def parse(text, path):
     found = {}
     name = ports = None
     nets, transistors = [], []
-    for line in _statements(text, path):
+    for _, line in statements(text, path):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":

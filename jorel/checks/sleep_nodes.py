@@ -10,6 +10,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..characterise.netlist import NetlistError, statements
+
 PREFIX    = "sleep nodes:"
 OVERDRIVE = 0.2     # V past the threshold for strong inversion
 SPREAD    = 0.1     # V between the rails a node reaches before it is judged
@@ -51,22 +53,6 @@ def key(name):
     return name.removesuffix("#").lower()
 
 
-def statements(text, path):
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not found:
-                raise SleepError(f"{path}, line {number}: continuation with no line before it")
-            start, before = found[-1]
-            found[-1] = (start, f"{before} {stripped[1:]}")
-            continue
-        found.append((number, stripped))
-    return found
-
-
 def read_device(words, where):
     name = words[0]
     terminals, parameters = [], []
@@ -104,8 +90,13 @@ def read_netlist(path):
     except UnicodeDecodeError:
         raise SleepError(f"{path} is not a text netlist") from None
 
+    try:
+        lines = statements(text, path)
+    except NetlistError as error:
+        raise SleepError(str(error)) from None
+
     circuit, ended, seen = None, False, set()
-    for number, statement in statements(text, path):
+    for number, statement in lines:
         where = f"{path}, line {number}"
         words = re.sub(r"\s*=\s*", "=", statement).split()
         head = words[0].lower()
