@@ -12,6 +12,7 @@ PYTHON  := $(VENV)/bin/python
 JOREL   := env PYTHONPATH=$(CURDIR) $(PYTHON) -m jorel
 SIGNOFF ?= signoff
 BUILD   := build
+SEARCH  := jorel/retarget/_search.so
 
 ifeq ($(strip $(CELLS)),)
 $(error no cells: python3 -m jorel.source printed none)
@@ -23,7 +24,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 # run a step and print its elapsed time, keeping its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells views sources tables extract characterise lib bench-decks benches test test-built rails check-rails check-access area \
+.PHONY: all setup cells bench-retarget views sources tables extract characterise lib bench-decks benches test test-built rails check-rails check-access area \
         block-gds block-synth block-pdn block check-crossings check-vddl sim-xdom block-timing \
         check-sleep-nodes signoff check kit-comparison clean
 
@@ -33,12 +34,17 @@ all: characterise block
 # Set-up
 # -----------------------------------------------------------------------------
 
-setup: $(VENV)/.done
+setup: $(VENV)/.done $(SEARCH)
 
 $(VENV)/.done: requirements.txt pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# The router's inner loops, which jorel/retarget/native.py loads; plain -O2,
+# never -march=native, so the library is the same on every host.
+$(SEARCH): jorel/retarget/search.c
+	$(CC) -O2 -std=c99 -Wall -Wextra -Werror -shared -fPIC -o $@ $<
 
 # -----------------------------------------------------------------------------
 # Library
@@ -46,10 +52,14 @@ $(VENV)/.done: requirements.txt pyproject.toml
 
 # Each cell is retargeted into build/; the committed views are copies that
 # [[rebuilt]] compares with these. The source path is always named here, so a
-# PDKMaster that fails to load stops the build instead of falling back. The
-# shifters take minutes each to place and route, so cells run in parallel.
+# PDKMaster that fails to load stops the build instead of falling back.
 cells: setup
 	@$(call timed,retarget,printf '%s\n' $(CELLS) | xargs -P $(JOBS) -I CELL $(JOREL) retarget CELL --source $(SOURCE) --out $(BUILD))
+
+# Each cell retargeted once, one after another on one core, with the time of
+# each step and the placements tried; a benchmark, not a test
+bench-retarget: setup
+	@$(JOREL) bench-retarget $(CELLS) --out $(BUILD)/bench-retarget
 
 views: cells characterise
 	@for kind in mag lef cdl verilog lib; do \

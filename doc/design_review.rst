@@ -174,8 +174,8 @@ for the low-domain library and stands as a row of signoff/pending.
 
 The review gained findings 15 to 27 after the first two readings. The ones
 below concern parts that are now built: the central four cells, their
-characterisation, the xdom block, the cell lists and the view folders. The
-others are added with the parts they concern.
+characterisation, the retargeter, the xdom block, the cell lists and the view
+folders. The others are added with the parts they concern.
 
 .. list-table::
    :header-rows: 1
@@ -297,6 +297,28 @@ others are added with the parts they concern.
      - the sleep bench's CELL_kit_low_pw and CELL_leak_ratio;
        ``test_lowest_*`` in tests/test_sleep.py, with unequal states in both
        orders
+   * - 25
+     - A 10 s stability transient at the sleep tolerances takes 3 to 14 s
+       plus about 7 s of model load, so six seeds for every latch cell and
+       two states for the others would take 5 to 22 minutes a corner on 2
+       cores. A shifter took about 100 s to retarget on one core, 85% of it
+       in the route search, so nine cells and the 18 variants of the GLB
+       study would not fit the CI budget on 2 cores.
+     - high
+     - Seeds that meet are merged, and a state is stable when a 10 mV
+       displacement of each latch node comes back within 1 mV. The kit's
+       runs are shared between cells, and check-sleep-nodes reads the
+       characteriser's operating points. The router's A* search and its walk
+       over gate contact sets are C (jorel/retarget/search.c), with the same
+       order of states as the Python search. The source build no longer
+       builds c4m-flexio's IO library, and the placement search is bounded by
+       counts of placements and attempts at each width. Each shifter now
+       gets the full search over every row style.
+     - ``test_seeds_*`` and ``test_stability_just_inside_and_just_past_its_limit``
+       in tests/test_sleep.py; tests/test_route_search.py (the compiled
+       search and contact walk against the Python ones); ``make
+       bench-retarget``, whose table in the README gives each cell's time on
+       one core; the retarget stage time that .ci/run prints
    * - 26
      - With gmin 1e-15 and the default abstol the sleep bench reported the
        designed state of the first-cut shifter, while the state at the sleep

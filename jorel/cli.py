@@ -42,6 +42,12 @@ def main(argv=None):
     one.add_argument("--source", default=None, choices=("pdkmaster", "fallback"),
                      help="source path (default: pdkmaster, falling back to the source table)")
     one.add_argument("--out", default=None, help="folder for the views (default: the repository's)")
+    one.add_argument("--times", default=None, help="file for the step times and search counts, in JSON")
+
+    timed = commands.add_parser("bench-retarget", help="retarget each cell once on one core, with its step times")
+    timed.add_argument("cells", nargs="*", help="cells (default: every cell with a source module)")
+    timed.add_argument("--out", default="build/bench-retarget", help="folder for the views and times")
+    timed.add_argument("--core", type=int, default=0, help="core to run on")
 
     written = commands.add_parser("source-tables", help="write the source tables of the fallback path")
     written.add_argument("cells", nargs="*", help="source cells (default: all)")
@@ -79,6 +85,8 @@ def main(argv=None):
         return _characterise(args)
     if args.command == "retarget":
         return _retarget(args)
+    if args.command == "bench-retarget":
+        return _bench_retarget(args)
     if args.command == "source-tables":
         return _source_tables(args)
     if args.command == "kit-comparison":
@@ -95,7 +103,25 @@ def _retarget(args):
     except (RetargetError, MagicError, ValueError) as error:
         log(error)
         return 1
+    if args.times:
+        import json
+        from pathlib import Path
+        from .retarget.bench import times_record
+        Path(args.times).write_text(json.dumps(times_record(args.cell, result), indent=1) + "\n")
     print(f"{args.cell}: {result.drawing.width / 1000:g} um wide, views in {where['mag'].parent}")
+    return 0
+
+
+def _bench_retarget(args):
+    from . import source
+    from .retarget import bench
+
+    try:
+        rows = bench.run(args.cells or source.cells(), args.out, args.core)
+    except (RetargetError, OSError) as error:
+        print(f"jorel bench-retarget: {error}", file=sys.stderr)
+        return 1
+    print(bench.table(rows))
     return 0
 
 

@@ -7,7 +7,7 @@ MACRO jorel_lsbuf_lh_en_1
   CLASS CORE ;
   FOREIGN jorel_lsbuf_lh_en_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.140 BY 5.440 ;
+  SIZE 3.680 BY 5.440 ;
   SYMMETRY X Y ;
   SITE jorel_dbl ;
   PIN A
@@ -15,9 +15,9 @@ MACRO jorel_lsbuf_lh_en_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.555 1.080 0.885 1.275 ;
-        RECT 0.385 1.105 0.555 4.335 ;
-        RECT 0.555 4.165 0.885 4.360 ;
+        RECT 0.905 1.080 1.495 1.250 ;
+        RECT 1.495 1.080 1.825 1.275 ;
+        RECT 0.905 1.250 1.235 1.275 ;
     END
   END A
   PIN ISO
@@ -25,7 +25,7 @@ MACRO jorel_lsbuf_lh_en_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.245 4.165 2.615 4.360 ;
+        RECT 2.265 4.165 2.615 4.360 ;
     END
   END ISO
   PIN VDDL
@@ -42,11 +42,11 @@ MACRO jorel_lsbuf_lh_en_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 4.140 0.240 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
     END
     PORT
       LAYER met1 ;
-        RECT 0.000 5.200 4.140 5.680 ;
+        RECT 0.000 5.200 3.680 5.680 ;
     END
   END VGND
   PIN VNB
@@ -54,8 +54,8 @@ MACRO jorel_lsbuf_lh_en_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 4.140 1.000 ;
-        RECT 0.000 4.440 4.140 5.440 ;
+        RECT 0.000 0.000 3.680 1.000 ;
+        RECT 0.000 4.440 3.680 5.440 ;
     END
   END VNB
   PIN VPB
@@ -63,7 +63,7 @@ MACRO jorel_lsbuf_lh_en_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 4.330 4.135 ;
+        RECT -0.190 1.305 3.870 4.135 ;
     END
   END VPB
   PIN VPWR
@@ -72,7 +72,7 @@ MACRO jorel_lsbuf_lh_en_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 4.140 2.960 ;
+        RECT 0.000 2.480 3.680 2.960 ;
     END
   END VPWR
   PIN X
@@ -80,65 +80,72 @@ MACRO jorel_lsbuf_lh_en_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.245 3.140 3.415 4.025 ;
-        RECT 2.785 4.695 3.075 5.025 ;
+        RECT 3.265 3.140 3.435 3.825 ;
+        RECT 3.265 3.825 3.535 4.025 ;
+        RECT 2.805 4.695 3.095 4.865 ;
+        RECT 2.805 4.865 2.975 5.025 ;
       LAYER met1 ;
-        RECT 3.185 3.795 3.475 4.085 ;
-        RECT 3.245 4.085 3.415 4.635 ;
-        RECT 2.845 4.635 3.135 4.925 ;
-        RECT 3.135 4.635 3.415 4.865 ;
+        RECT 3.205 3.795 3.495 4.085 ;
+        RECT 3.265 4.085 3.435 4.635 ;
+        RECT 2.865 4.635 3.155 4.925 ;
+        RECT 3.155 4.635 3.435 4.865 ;
     END
   END X
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 4.140 0.085 ;
-      RECT 0.725 0.085 0.895 0.610 ;
-      RECT 1.825 0.085 1.995 0.610 ;
-      RECT 3.245 0.085 3.415 0.610 ;
-      RECT 1.145 0.300 1.315 1.185 ;
-      RECT 2.785 0.300 2.955 0.795 ;
-      RECT 1.745 0.845 2.075 1.015 ;
-      RECT 2.445 0.965 2.785 1.135 ;
-      RECT 3.165 0.965 3.755 1.135 ;
-      RECT 2.445 1.135 2.615 1.355 ;
-      RECT 3.585 1.135 3.755 4.195 ;
-      RECT 1.145 1.185 1.315 2.300 ;
-      RECT 1.315 1.185 2.445 1.355 ;
-      RECT 2.785 1.305 2.955 2.090 ;
-      RECT 0.725 1.515 0.895 2.185 ;
-      RECT 2.325 2.090 2.495 2.420 ;
-      RECT 2.495 2.090 2.955 2.260 ;
-      RECT 3.245 2.110 3.415 2.805 ;
-      RECT 1.985 2.250 2.325 2.420 ;
-      RECT 1.985 2.420 2.155 3.825 ;
-      RECT 0.725 2.635 1.645 2.805 ;
-      RECT 1.645 2.635 1.815 3.330 ;
-      RECT 2.325 2.635 2.495 3.960 ;
-      RECT 2.495 2.635 3.245 2.805 ;
-      RECT 0.725 3.020 0.895 3.350 ;
-      RECT 0.895 3.180 1.355 3.350 ;
-      RECT 1.185 3.350 1.355 5.140 ;
-      RECT 1.355 3.735 1.555 3.905 ;
-      RECT 2.785 3.735 2.955 4.195 ;
-      RECT 1.725 3.825 2.155 3.995 ;
-      RECT 1.725 3.995 1.895 4.195 ;
-      RECT 1.565 4.195 1.895 4.365 ;
-      RECT 2.785 4.195 3.755 4.365 ;
-      RECT 2.325 4.545 2.495 5.355 ;
-      RECT 3.245 4.545 3.415 5.355 ;
-      RECT 0.725 4.830 0.895 5.355 ;
-      RECT 1.645 4.830 1.815 5.355 ;
-      RECT 0.000 5.355 4.140 5.525 ;
+      RECT 0.000 -0.085 3.680 0.085 ;
+      RECT 0.985 0.085 1.155 0.610 ;
+      RECT 1.665 0.085 1.835 0.610 ;
+      RECT 2.585 0.085 2.755 0.610 ;
+      RECT 0.565 0.300 0.735 2.130 ;
+      RECT 2.125 0.300 2.295 1.275 ;
+      RECT 2.505 0.965 2.835 1.135 ;
+      RECT 2.505 1.135 2.675 1.615 ;
+      RECT 1.325 1.445 2.505 1.615 ;
+      RECT 0.985 1.515 1.155 2.185 ;
+      RECT 1.325 1.615 1.495 3.180 ;
+      RECT 2.125 1.785 2.295 2.090 ;
+      RECT 1.665 2.090 2.295 2.260 ;
+      RECT 2.585 2.110 2.755 2.635 ;
+      RECT 0.405 2.130 0.735 2.300 ;
+      RECT 1.665 2.260 2.175 2.420 ;
+      RECT 0.405 2.300 0.575 3.855 ;
+      RECT 2.005 2.420 2.175 3.825 ;
+      RECT 0.745 2.635 1.155 2.805 ;
+      RECT 1.665 2.635 1.835 3.330 ;
+      RECT 2.345 2.635 3.680 2.805 ;
+      RECT 2.345 2.805 2.515 3.960 ;
+      RECT 0.745 3.020 0.915 3.180 ;
+      RECT 0.745 3.180 1.495 3.350 ;
+      RECT 1.205 3.350 1.375 4.025 ;
+      RECT 2.785 3.735 2.955 4.365 ;
+      RECT 1.745 3.825 2.175 3.995 ;
+      RECT 0.405 3.855 0.865 4.025 ;
+      RECT 0.865 3.855 1.035 4.195 ;
+      RECT 1.745 3.995 1.915 4.195 ;
+      RECT 0.165 4.195 0.495 4.365 ;
+      RECT 0.865 4.195 1.205 4.365 ;
+      RECT 1.585 4.195 1.915 4.365 ;
+      RECT 2.955 4.195 3.515 4.365 ;
+      RECT 1.205 4.535 1.375 5.140 ;
+      RECT 2.345 4.545 2.515 5.355 ;
+      RECT 3.265 4.545 3.435 5.355 ;
+      RECT 0.245 4.830 0.415 5.355 ;
+      RECT 1.665 4.830 1.835 5.355 ;
+      RECT 0.000 5.355 3.680 5.525 ;
     LAYER met1 ;
-      RECT 2.725 0.565 3.015 0.855 ;
-      RECT 0.530 0.770 2.070 1.090 ;
-      RECT 2.785 0.855 2.955 1.245 ;
-      RECT 2.725 1.245 3.015 1.535 ;
-      RECT 0.530 1.690 0.970 2.010 ;
-      RECT 1.325 3.675 1.615 3.735 ;
+      RECT 2.065 1.045 2.355 1.335 ;
+      RECT 2.125 1.335 2.295 1.725 ;
+      RECT 0.530 1.690 1.230 2.010 ;
+      RECT 2.065 1.725 2.355 2.015 ;
+      RECT 1.945 3.675 2.235 3.735 ;
       RECT 2.725 3.675 3.015 3.965 ;
-      RECT 1.325 3.735 2.725 3.905 ;
-      RECT 1.325 3.905 1.615 3.965 ;
+      RECT 1.945 3.735 2.725 3.905 ;
+      RECT 1.145 3.795 1.435 4.085 ;
+      RECT 1.945 3.905 2.235 3.965 ;
+      RECT 1.205 4.085 1.375 4.475 ;
+      RECT 0.170 4.120 0.850 4.440 ;
+      RECT 1.145 4.475 1.435 4.765 ;
   END
 END jorel_lsbuf_lh_en_1
 

@@ -132,16 +132,16 @@ library ("jorel__ff_n40C_1v95_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_cmls_1") {
-        area : 22.5216;
+        area : 20.0192;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
-        /* sleep cases: from_a0 9.687 pW, from_a1 9.687 pW */
-        cell_leakage_power : 0.009687282;
+        /* sleep cases: from_a0 9.687 pW, from_a1 9.688 pW */
+        cell_leakage_power : 0.009687536;
         leakage_power () {
             when : "!A";
-            value : 0.009687282;
+            value : 0.009687536;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;
@@ -179,17 +179,17 @@ library ("jorel__ff_n40C_1v95_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_en_1") {
-        area : 22.5216;
+        area : 20.0192;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         is_isolation_cell : true;
-        /* sleep cases: from_a0 9.687 pW, from_a1 9.687 pW */
-        cell_leakage_power : 0.009686697;
+        /* sleep cases: from_a0 9.687 pW, from_a1 0.5044 pW */
+        cell_leakage_power : 0.009687199;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.009686697;
+            value : 0.009687199;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;

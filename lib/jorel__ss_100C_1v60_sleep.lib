@@ -132,16 +132,16 @@ library ("jorel__ss_100C_1v60_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_cmls_1") {
-        area : 22.5216;
+        area : 20.0192;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         /* sleep cases: from_a0 18.02 pW, from_a1 18.02 pW */
-        cell_leakage_power : 0.01801574;
+        cell_leakage_power : 0.01801606;
         leakage_power () {
             when : "!A";
-            value : 0.01801574;
+            value : 0.01801606;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;
@@ -179,17 +179,17 @@ library ("jorel__ss_100C_1v60_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_en_1") {
-        area : 22.5216;
+        area : 20.0192;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         is_isolation_cell : true;
         /* sleep cases: from_a0 16.01 pW, from_a1 16.01 pW */
-        cell_leakage_power : 0.0160104;
+        cell_leakage_power : 0.01601053;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.0160104;
+            value : 0.01601053;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;

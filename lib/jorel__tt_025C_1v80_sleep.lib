@@ -132,16 +132,16 @@ library ("jorel__tt_025C_1v80_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_cmls_1") {
-        area : 22.5216;
+        area : 20.0192;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         /* sleep cases: from_a0 2.96 pW, from_a1 2.96 pW */
-        cell_leakage_power : 0.002959543;
+        cell_leakage_power : 0.002959668;
         leakage_power () {
             when : "!A";
-            value : 0.002959543;
+            value : 0.002959668;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;
@@ -179,17 +179,17 @@ library ("jorel__tt_025C_1v80_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_en_1") {
-        area : 22.5216;
+        area : 20.0192;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         is_isolation_cell : true;
-        /* sleep cases: from_a0 2.953 pW, from_a1 2.953 pW */
-        cell_leakage_power : 0.002952668;
+        /* sleep cases: from_a0 2.952 pW, from_a1 2.952 pW */
+        cell_leakage_power : 0.00295231;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.002952668;
+            value : 0.00295231;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;

@@ -55,10 +55,13 @@ class Planted:
         self.dbu = self.layout.dbu
 
     def low_supply(self, layer):
+        """Bounding box of one VDDL shape on the layer, the lower row's first."""
         nets = rails.Nets(self.layout, self.cell)
         for net in nets.nets:
             if LOW_SUPPLY in nets.labels_of(net):
-                return nets.shapes(net, layer).bbox().to_dtype(self.dbu)
+                boxes = [polygon.bbox().to_dtype(self.dbu) for polygon in nets.shapes(net, layer).merged().each()]
+                assert boxes, f"no VDDL shape on {layer}"
+                return min(boxes, key=lambda box: (box.top >= MIDDLE, box.bottom, box.left))
         raise AssertionError("no VDDL net in the committed cell")
 
     def add(self, layer, left, bottom, right, top):
@@ -98,19 +101,24 @@ def test_vddl_via_onto_the_middle_rail(written, tmp_path, cell):
     assert any("short between VDDL and VPWR" in fault for fault in found), found
 
 
+def toward_the_middle(shape, width):
+    """A box from a VDDL shape of either row 0.05 um into the VPWR rail band."""
+    if shape.top < MIDDLE:
+        return shape.left, shape.top - 0.1, shape.left + width, MIDDLE - RAIL_BAND + 0.05
+    return shape.left, MIDDLE + RAIL_BAND - 0.05, shape.left + width, shape.bottom + 0.1
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_vddl_li1_into_a_middle_gap(written, tmp_path, cell):
     planted = Planted(written[cell])
-    strip = planted.low_supply("li1")
-    planted.add("li1", strip.left, strip.top - 0.1, strip.left + 0.17, MIDDLE - RAIL_BAND + 0.05)
+    planted.add("li1", *toward_the_middle(planted.low_supply("li1"), 0.17))
     assert any("li1 VDDL in the VPWR rail band" in fault for fault in faults(planted, tmp_path))
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_vddl_met1_into_the_rail_band(written, tmp_path, cell):
     planted = Planted(written[cell])
-    jog = planted.low_supply("met1")
-    planted.add("met1", jog.left, jog.top - 0.1, jog.left + 0.3, MIDDLE - RAIL_BAND + 0.05)
+    planted.add("met1", *toward_the_middle(planted.low_supply("met1"), 0.3))
     assert any("met1 VDDL in the VPWR rail band" in fault for fault in faults(planted, tmp_path))
 
 

@@ -37,7 +37,7 @@ module jorel_clamp1_1 (
 
     specify
         (A => X) = (0.119309, 0.263308);
-        (ISO => X) = (0.123877, 0.275458);
+        (ISO => X) = (0.123877, 0.275459);
     endspecify
 
 endmodule

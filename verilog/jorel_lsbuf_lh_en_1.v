@@ -39,8 +39,8 @@ module jorel_lsbuf_lh_en_1 (
     buf (X, X_value);
 
     specify
-        (A => X) = (0.291645, 0.791198);
-        (ISO => X) = (0.156316, 0.0656457);
+        (A => X) = (0.285641, 0.809985);
+        (ISO => X) = (0.155484, 0.0654311);
     endspecify
 
 endmodule

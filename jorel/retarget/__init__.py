@@ -3,6 +3,7 @@
 # =============================================================================
 
 import tempfile
+import time
 from dataclasses import replace
 from pathlib import Path
 from typing import NamedTuple
@@ -89,9 +90,13 @@ def retarget(cell, glb_text="", path=None, out=None, log=None):
     """Every view of one cell and the source it came from; nothing is written unless all steps pass."""
     cell_table = lookup(cell)
     scales = classes.parse_glb(glb_text)
+    clock = time.perf_counter()
     source = read_source(cell, path, log)
+    source_time = time.perf_counter() - clock
     rows, path_used, reason = source
     result = build.retarget(cell_table, rows, scales)
+    result.search.source = source_time
+    clock = time.perf_counter()
     circuit = _circuit(cell_table, rows, scales)
     where = folders(out)
 
@@ -110,6 +115,7 @@ def retarget(cell, glb_text="", path=None, out=None, log=None):
             data = (scratch / f"{cell}.{suffix}").read_bytes()
             replace_atomically(target, lambda temporary, data=data: temporary.write_bytes(data))
         lef.write_site(where["lef"] / "jorel_site.lef")
+    result.search.views = time.perf_counter() - clock
     return result, where, source
 
 

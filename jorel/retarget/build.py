@@ -2,9 +2,9 @@
 # build.py                   Retarget steps from device table to drawing
 # =============================================================================
 
-import copy
 import itertools
-from dataclasses import dataclass
+import time
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -22,6 +22,7 @@ class Result:
     devices:  list
     scales:   dict
     rows:     list
+    search:   object = None
 
 
 def devices_of(cell_table, rows, glb):
@@ -34,8 +35,10 @@ def devices_of(cell_table, rows, glb):
 
 
 def retarget(cell_table, rows, glb=None):
+    clock = time.perf_counter()
     devices, scales = devices_of(cell_table, rows, glb or {})
     ports = set(cell_table.ports)
+    search = Search()
 
     # Packed rows come first at each width, as the kit's cells are drawn.
     # Spread rows give every gate contact room in a low channel, and
@@ -46,13 +49,15 @@ def retarget(cell_table, rows, glb=None):
     kinds = [place.candidates(devices, ports, **STYLES[style]) for style in chosen]
     first = min(_sites(width) for kind in kinds for _, width, _ in kind)
     first = max(first, cell_table.sites)
+    search.place += time.perf_counter() - clock
 
     # The narrowest cell first, on li1 alone as the kit's cells are wired, then
     # with met1 crossings, then a site wider. At each width the placements
     # whose crossings find straight columns come first, each placement's best
-    # row shifts before its second best, and fewer crossings first.
-    attempts = 0
+    # row shifts before its second best, and fewer crossings first. With met1,
+    # the styles that leave li1 most room between the stages come first.
     for sites in range(first, first + EXTRA_SITES + 1):
+        clock = time.perf_counter()
         options = []
         for kind, candidates in enumerate(kinds):
             for rank, (rows_placed, width, crossings) in enumerate(candidates):
@@ -62,25 +67,50 @@ def retarget(cell_table, rows, glb=None):
                 for order, (missing, centring, shifts) in enumerate(_shift_options(rows_placed, width)):
                     options.append(((missing, order, crossings, kind, rank, centring), rows_placed, width, shifts))
         options.sort(key=lambda option: option[0])
+        search.place += time.perf_counter() - clock
+        search.widths.append(sites)
 
         # a placement whose gate contacts find no legal place is not counted
-        for metal1 in (False, True):
+        contacts = {}
+        for metal1, ordered in ((False, options), (True, sorted(options, key=_metal1_rank))):
             routed = 0
-            for _, rows_placed, width, shifts in options:
-                if routed >= MAX_PLACEMENTS:
+            for key, rows_placed, width, shifts in ordered:
+                if routed >= MAX_PLACEMENTS[metal1]:
                     break
+                clock = time.perf_counter()
                 moved = [place.shifted(row, dx / 1000) for row, dx in zip(rows_placed, shifts)]
-                result, tried = _route_placement(cell_table, moved, width, metal1)
-                attempts += tried
+                result, tried = _route_placement(cell_table, moved, width, metal1,
+                                                 contacts=contacts.setdefault(key, {}))
+                search.route += time.perf_counter() - clock
+                search.attempts += tried
+                search.placements += tried > 0
                 routed += tried > 0
                 if result is not None:
-                    return Result(result, devices, scales, moved)
-    raise RetargetError(f"{cell_table.name}: no routing found in {attempts} attempts, "
+                    return Result(result, devices, scales, moved, search)
+    raise RetargetError(f"{cell_table.name}: no routing found in {search.attempts} attempts, "
                         f"from {first} to {first + EXTRA_SITES} sites")
 
 
-MAX_PLACEMENTS = 10
-EXTRA_SITES    = 2
+@dataclass
+class Search:
+    """What the search tried, and the time of each step in seconds."""
+    widths:     list = field(default_factory=list)
+    placements: int = 0
+    attempts:   int = 0
+    source:     float = 0.0
+    place:      float = 0.0
+    route:      float = 0.0
+    views:      float = 0.0
+
+
+def _metal1_rank(option):
+    (missing, order, crossings, kind, rank, centring), *_ = option
+    return (missing, -kind, order, crossings, rank, centring)
+
+
+# placements routed at each width, on li1 alone and with met1
+MAX_PLACEMENTS = {False: 4, True: 16}
+EXTRA_SITES    = 5
 
 STYLES = {
     "packed":   {},
@@ -93,7 +123,12 @@ def _sites(width):
     return round(width / place.SITE)
 
 
-def _route_placement(cell_table, rows_placed, width, metal1, limit=4):
+def _route_placement(cell_table, rows_placed, width, metal1, limit=2, contacts=None):
+    """A drawing of the placement routed, or None, and the attempts made.
+
+    contacts keeps each row's gate contact sets for the same placement on
+    li1 alone and with met1, which differ only in the routing.
+    """
     base = Drawing(cell_table.name, nm(width))
     frame(base)
     placed = [draw_row(base, row) for row in rows_placed]
@@ -104,13 +139,18 @@ def _route_placement(cell_table, rows_placed, width, metal1, limit=4):
     if route.LOW in cell_table.supplies:
         if not low_strips:
             raise RetargetError(f"{cell_table.name}: VDDL reaches no diffusion")
-        if not route.entry(copy.deepcopy(base), low_strips):
+        if not route.entry(base.copy(), low_strips):
             return None, 0
-    try:
-        per_row = [list(route.row_contact_sets(row, found, base.width, base, _corridors(found, terminals), limit=6,
-                                               pins=cell_table.inputs))
-                   for row, found in zip(rows_placed, placed)]
-    except RetargetError:
+    contacts = {} if contacts is None else contacts
+    if "rows" not in contacts:
+        try:
+            contacts["rows"] = [list(route.row_contact_sets(row, found, base.width, base, _corridors(found, terminals),
+                                                            limit=6, pins=cell_table.inputs))
+                                for row, found in zip(rows_placed, placed)]
+        except RetargetError:
+            contacts["rows"] = None
+    per_row = contacts["rows"]
+    if per_row is None:
         return None, 0
     if not all(per_row):
         return None, 0
@@ -129,7 +169,7 @@ def _route_placement(cell_table, rows_placed, width, metal1, limit=4):
             if attempts > limit:
                 return None, attempts
             tried.add(tuple(order))
-            drawing = copy.deepcopy(base)
+            drawing = base.copy()
             route.draw_contacts(drawing, contacts)
             if route.LOW in cell_table.supplies and not route.entry(drawing, low_strips + low_gates):
                 break
@@ -181,21 +221,37 @@ def _shift_options(rows_placed, width, keep=6):
 
     masks = {net: [allowed(row_strips, net) for row_strips in strips] for net in crossing}
     bounds = (columns >= edge) & (columns <= size - edge)
-    scored = []
     lists = [place.offsets(row, width) for row in rows_placed]
-    for shifts in itertools.product(*lists):
-        missing = 0
-        for net in crossing:
-            joint = bounds.copy()
-            for mask, dx in zip(masks[net], shifts):
-                moved = np.zeros(len(columns), bool)
-                step = dx // 10
-                moved[step:] = mask[:len(columns) - step] if step else mask
-                joint &= moved
-            missing += not joint.any()
-        scored.append((missing, sum(lists[i].index(dx) for i, dx in enumerate(shifts)), shifts))
-    scored.sort()
-    return scored[:keep]
+
+    # missing[a, b]: crossing nets with no column free in both rows at the
+    # a-th shift of the lower row and the b-th of the upper; a product of the
+    # two column masks counts the free columns exactly in float32
+    missing = np.zeros([len(shifts) for shifts in lists], np.int64)
+    for net in crossing:
+        lower = _moved(masks[net][0], np.array(lists[0]) // 10) & bounds
+        upper = _moved(masks[net][1], np.array(lists[1]) // 10)
+        missing += (lower.astype(np.float32) @ upper.astype(np.float32).T) == 0
+
+    # centring adds up each row's place in its own list, and ties go to the
+    # smaller shifts, row by row
+    numbers = np.indices(missing.shape).reshape(len(lists), -1)
+    shifts = np.array([np.array(values)[row_numbers] for values, row_numbers in zip(lists, numbers)])
+    first = []
+    for values in lists:
+        positions = {}
+        for position, dx in enumerate(values):
+            positions.setdefault(dx, position)
+        first.append(np.array([positions[dx] for dx in values]))
+    centring = sum(first[row][numbers[row]] for row in range(len(lists)))
+    keys = [missing.reshape(-1), centring] + list(shifts)
+    best = np.lexsort(keys[::-1])[:keep]
+    return [(int(missing.reshape(-1)[at]), int(centring[at]), tuple(int(dx) for dx in shifts[:, at])) for at in best]
+
+
+def _moved(mask, steps):
+    """A column mask moved each of steps columns to the right, empty where it enters; one row per step."""
+    source = np.arange(len(mask))[None, :] - steps[:, None]
+    return (source >= 0) & mask[np.clip(source, 0, None)]
 
 
 def _corridors(found, terminals):

@@ -78,6 +78,11 @@ class Drawing:
     def add(self, layer, shape_box, net=""):
         self.shapes.append(Shape(layer, shape_box, net))
 
+    def copy(self):
+        """A drawing whose shape and label lists can grow apart from this one's."""
+        return Drawing(self.name, self.width, [Shape(s.layer, s.box, s.net) for s in self.shapes],
+                       [Label(l.layer, l.x, l.y, l.text) for l in self.labels])
+
     def on(self, layer, net=None):
         return [shape for shape in self.shapes if shape.layer == layer and (net is None or shape.net == net)]
 

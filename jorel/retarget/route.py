@@ -2,16 +2,15 @@
 # route.py                   Gate contacts, maze router and rails
 # =============================================================================
 
-import heapq
 import itertools
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 import klayout.db as db
 
 from .. import template
 from ..views import lef
-from . import rules
+from . import native, rules
 from .draw import Terminal
 from .geometry import HEIGHT, MIDDLE, Box, centred, in_row, nm, rail_contacts
 from .table import RetargetError
@@ -54,27 +53,6 @@ def box_gap(a, b):
     return max(a.x0 - b.x1, b.x0 - a.x1, a.y0 - b.y1, b.y0 - a.y1)
 
 
-def _contact(net, row, kind, columns, x, y, cost, point=None):
-    half_x, half_y = nm(rules.LICON) // 2 + nm(rules.POLY_ENC_NEAR), nm(rules.LICON) // 2 + nm(rules.POLY_ENC_FAR)
-    gx0 = min(column.x0 for _, column in columns)
-    gx1 = max(column.x1 for _, column in columns)
-    pad = Box(min(x - half_x, gx0), y - half_y, max(x + half_x, gx1), y + half_y)
-    poly = [pad]
-    for band, column in columns:
-        if band == "n":
-            poly.append(Box(column.x0, column.y0, column.x1, max(column.y1, y)))
-        else:
-            poly.append(Box(column.x0, min(column.y0, y), column.x1, column.y1))
-    li_half = nm(rules.LICON) // 2
-    li_pad = Box(x - li_half - nm(rules.LI_ENCLOSE), y - li_half, x + li_half + nm(rules.LI_ENCLOSE), y + li_half)
-    access = None
-    if point is not None:
-        cut = centred(*point, nm(template.PIN_MCON))
-        li_pad = Box(min(li_pad.x0, cut.x0), min(li_pad.y0, cut.y0), max(li_pad.x1, cut.x1), max(li_pad.y1, cut.y1))
-        access = centred(*point, nm(rules.M1_PAD))
-    return Contact(net, row, x, y, kind, tuple(poly), centred(x, y, nm(rules.LICON)), li_pad, cost, access)
-
-
 def tracks(offset_pitch, low, high):
     """Block router tracks (nm) from low to high."""
     offset, pitch = (nm(value) for value in offset_pitch)
@@ -83,24 +61,32 @@ def tracks(offset_pitch, low, high):
 
 
 def _pin_places(centre, xs, ys, preferred):
-    """Places (x, y, access point, cost) of an input's gate contact.
+    """Places of an input's gate contact: arrays x, y, access point x and y, and cost.
 
     The li1 pad is drawn out to hold an mcon on the nearest li1 and met1
     tracks, and costs what it grows.
     """
     stretch = nm(rules.PIN_STRETCH)
-    places = []
+    near_x = {x: tracks(template.LI_TRACKS_X, x - stretch, x + stretch) for x in xs}
+    near_y = {y: tracks(template.M1_TRACKS_Y, y - stretch, y + stretch) for y in ys}
+    places = [[], [], [], [], []]
     for x in xs:
         for y in ys:
-            for track_x in tracks(template.LI_TRACKS_X, x - stretch, x + stretch):
-                for track_y in tracks(template.M1_TRACKS_Y, y - stretch, y + stretch):
+            for track_x in near_x[x]:
+                for track_y in near_y[y]:
                     cost = abs(x - centre) + abs(y - preferred) // 2 + abs(track_x - x) + abs(track_y - y)
-                    places.append((x, y, (track_x, track_y), cost))
-    return places
+                    for column, value in zip(places, (x, y, track_x, track_y, cost)):
+                        column.append(value)
+    return tuple(np.array(column, np.int64) for column in places)
 
 
-def contact_candidates(row, devices, width, corridors=(), pins=()):
-    """Each gate net's candidate contacts in a row, as lists ordered by cost."""
+def contact_candidates(row, devices, width, corridors=(), pins=(), fixed=(), keep=None):
+    """Each gate net's candidate contacts in a row, as lists ordered by cost.
+
+    A candidate must lie inside the cell and keep its spacing to the fixed
+    shapes, given as (layer, boxes, nets) with an array of boxes and one of
+    their nets; each list holds at most keep of them.
+    """
     if not row.slots:
         return []
     low = devices.n_top + nm(rules.PCON_DIFF) + nm(rules.LICON) // 2
@@ -131,60 +117,82 @@ def contact_candidates(row, devices, width, corridors=(), pins=()):
         if net in pins:
             reach = nm(rules.PIN_REACH)
             xs += [track for track in tracks(template.LI_TRACKS_X, centre - reach, centre + reach) if track not in xs]
-            places = _pin_places(centre, xs, pin_ys, preferred)
+            x, y, px, py, cost = _pin_places(centre, xs, pin_ys, preferred)
+            held = np.ones(len(x), bool)
         else:
-            places = [(x, y, None, abs(x - centre) + abs(y - preferred) // 2) for x in xs for y in ys]
-        options = []
-        for x, y, point, cost in places:
-            option = _contact(net, row.index, kind, gate_columns, x, y, cost, point)
-            blocked = sum(1 for corridor_net, x0, x1 in corridors if corridor_net != net
-                          and option.pad.x1 + nm(rules.LI_SPACE) > x0 and option.pad.x0 - nm(rules.LI_SPACE) < x1)
-            option = replace(option, cost=cost + CORRIDOR_COST * blocked)
-            if _inside(option, width):
-                options.append(option)
-        options.sort(key=lambda option: (option.cost, option.x, option.y))
-        found.append(options)
+            x, y = (grid.reshape(-1) for grid in np.meshgrid(np.array(xs, np.int64), np.array(ys, np.int64),
+                                                           indexing="ij"))
+            px, py, cost = np.zeros_like(x), np.zeros_like(y), np.abs(x - centre) + np.abs(y - preferred) // 2
+            held = np.zeros(len(x), bool)
+        places = (x, y, px, py, cost, held)
+        found.append(_options(net, row.index, kind, gate_columns, places, width, corridors, fixed, keep))
     return found
 
 
-def _inside(contact, width):
+def _options(net, row, kind, gate_columns, places, width, corridors, fixed, keep):
+    """The contacts at each place that lie inside and fit, cheapest first.
+
+    places holds arrays of x, y, the access point's x and y, cost, and
+    whether the place holds an access point.
+    """
+    x, y, px, py, cost, held = places
+
+    half_x, half_y = nm(rules.LICON) // 2 + nm(rules.POLY_ENC_NEAR), nm(rules.LICON) // 2 + nm(rules.POLY_ENC_FAR)
+    gx0 = min(column.x0 for _, column in gate_columns)
+    gx1 = max(column.x1 for _, column in gate_columns)
+    poly = [np.stack([np.minimum(x - half_x, gx0), y - half_y, np.maximum(x + half_x, gx1), y + half_y], -1)]
+    for band, column in gate_columns:
+        if band == "n":
+            poly.append(np.stack(np.broadcast_arrays(column.x0, column.y0, column.x1, np.maximum(column.y1, y)), -1))
+        else:
+            poly.append(np.stack(np.broadcast_arrays(column.x0, np.minimum(column.y0, y), column.x1, column.y1), -1))
+    poly = np.stack(poly, 1)
+    li_half, enclose = nm(rules.LICON) // 2, nm(rules.LI_ENCLOSE)
+    pad = np.stack([x - li_half - enclose, y - li_half, x + li_half + enclose, y + li_half], -1)
+    cut = _centred(px, py, nm(template.PIN_MCON))
+    pad = np.where(held[:, None], np.concatenate([np.minimum(pad[:, :2], cut[:, :2]), np.maximum(pad[:, 2:], cut[:, 2:])], 1), pad)
+    access = _centred(px, py, nm(rules.M1_PAD))
+    licon = _centred(x, y, nm(rules.LICON))
+
+    space = nm(rules.LI_SPACE)
+    blocked = np.zeros(len(x), np.int64)
+    for corridor_net, x0, x1 in corridors:
+        if corridor_net != net:
+            blocked += (pad[:, 2] + space > x0) & (pad[:, 0] - space < x1)
+    cost = cost + CORRIDOR_COST * blocked
+
     poly_edge, li_edge = nm(rules.POLY_EDGE), nm(rules.LI_EDGE)
-    return (min(box.x0 for box in contact.poly) >= poly_edge and max(box.x1 for box in contact.poly) <= width - poly_edge
-            and contact.pad.x0 >= li_edge and contact.pad.x1 <= width - li_edge)
+    good = ((poly[:, :, 0].min(1) >= poly_edge) & (poly[:, :, 2].max(1) <= width - poly_edge)
+            & (pad[:, 0] >= li_edge) & (pad[:, 2] <= width - li_edge))
+    for layer, boxes, nets in fixed:
+        other = nets != net
+        if layer == "poly":
+            good &= ~((_gaps(poly[:, :, None], boxes) < nm(rules.POLY_SPACE)).any(1) & other).any(1)
+        elif layer == "licon":
+            good &= ~(_gaps(licon[:, None], boxes) < nm(rules.LICON_SPACE)).any(1)
+        elif layer == "li1":
+            good &= ~((_gaps(pad[:, None], boxes) < space) & other).any(1)
+        elif layer == "met1":
+            good &= ~(held & ((_gaps(access[:, None], boxes) < nm(rules.M1_SPACE)) & other).any(1))
+
+    chosen = [at for at in np.lexsort((y, x, cost)) if good[at]][:keep]
+    options = []
+    for at in chosen:
+        polys = tuple(Box(*(int(value) for value in box)) for box in poly[at])
+        options.append(Contact(net, row, int(x[at]), int(y[at]), kind, polys, Box(*(int(v) for v in licon[at])),
+                               Box(*(int(v) for v in pad[at])), int(cost[at]),
+                               Box(*(int(v) for v in access[at])) if held[at] else None))
+    return options
 
 
-def _clashes(a, b):
-    if a.net != b.net:
-        if any(box_gap(p, q) < nm(rules.POLY_SPACE) for p in a.poly for q in b.poly):
-            return True
-        if box_gap(a.pad, b.pad) < nm(rules.LI_SPACE):
-            return True
-        if a.access is not None and b.access is not None and box_gap(a.access, b.access) < nm(rules.M1_SPACE):
-            return True
-    return box_gap(a.licon, b.licon) < nm(rules.LICON_SPACE)
-
-
-def _fits(contact, fixed):
-    """Whether a contact keeps its spacing to the drawn gates, contacts and strips of the row."""
-    for net, layer, shape in fixed:
-        if layer == "poly" and net != contact.net and any(box_gap(p, shape) < nm(rules.POLY_SPACE) for p in contact.poly):
-            return False
-        if layer == "licon" and box_gap(contact.licon, shape) < nm(rules.LICON_SPACE):
-            return False
-        if layer == "li1" and net != contact.net and box_gap(contact.pad, shape) < nm(rules.LI_SPACE):
-            return False
-        if (layer == "met1" and net != contact.net and contact.access is not None
-                and box_gap(contact.access, shape) < nm(rules.M1_SPACE)):
-            return False
-    return True
+def _centred(x, y, size):
+    """centred() of arrays of centres, as an array of boxes."""
+    x0, y0 = x - size // 2, y - size // 2
+    return np.stack([x0, y0, x0 + size, y0 + size], -1)
 
 
 def row_contact_sets(row, devices, width, drawing, corridors=(), limit=400, pins=()):
     """Legal sets of gate contacts for a row, cheapest first (row frame)."""
-    candidates = contact_candidates(row, devices, width, corridors, pins)
-    if not candidates:
-        yield []
-        return
     fixed = []
     for gate, band, column in devices.gates:
         fixed.append((gate.device.g, "poly", column))
@@ -193,38 +201,50 @@ def row_contact_sets(row, devices, width, drawing, corridors=(), limit=400, pins
             local = in_row(row.index, shape.box)
             if -1000 < local.y0 < MIDDLE + 1000:
                 fixed.append((shape.net, shape.layer, local))
-    candidates = [[option for option in options if _fits(option, fixed)] for options in candidates]
+    by_layer = []
+    for layer in ("poly", "licon", "li1", "met1"):
+        mine = [(net, box) for net, shape_layer, box in fixed if shape_layer == layer]
+        if mine:
+            by_layer.append((layer, _boxes([box for _, box in mine]), np.array([net for net, _ in mine], object)))
+    candidates = contact_candidates(row, devices, width, corridors, pins, by_layer, keep=60)
+    if not candidates:
+        yield []
+        return
     if any(not options for options in candidates):
         raise RetargetError(f"row {row.index}: a gate contact has no legal place")
-    candidates = [options[:60] for options in candidates]
-    sets = []
 
     # Depth first in the order of itertools.product, cutting a branch at its
     # first clash, so that rows with many contacts do not walk every product.
-    chosen, visits = [], 0
+    options = [option for options in candidates for option in options]
+    spaces = tuple(nm(space) for space in (rules.POLY_SPACE, rules.LI_SPACE, rules.M1_SPACE, rules.LICON_SPACE))
+    found = native.contact_sets([len(options) for options in candidates], contact_arrays(options), spaces,
+                                MAX_CONTACT_SETS, MAX_CONTACT_VISITS)
+    costs = np.array([option.cost for option in options], np.int64)
+    totals = costs[found].sum(axis=1)
+    for number in np.argsort(totals, kind="stable")[:limit]:
+        yield [options[index] for index in found[number]]
 
-    def extend(depth):
-        nonlocal visits
-        if depth == len(candidates):
-            sets.append((sum(option.cost for option in chosen), tuple(chosen)))
-            return len(sets) < MAX_CONTACT_SETS
-        for option in candidates[depth]:
-            visits += 1
-            if visits > MAX_CONTACT_VISITS:
-                return False
-            if any(_clashes(other, option) for other in chosen):
-                continue
-            chosen.append(option)
-            going = extend(depth + 1)
-            chosen.pop()
-            if not going:
-                return False
-        return True
 
-    extend(0)
-    sets.sort(key=lambda item: item[0])
-    for _, combination in sets[:limit]:
-        yield list(combination)
+def _boxes(boxes):
+    return np.array([(box.x0, box.y0, box.x1, box.y1) for box in boxes], np.int64).reshape(-1, 4)
+
+
+def _gaps(a, b):
+    """box_gap of boxes a and b, given as arrays whose last axis is x0, y0, x1, y1."""
+    return np.maximum.reduce([a[..., 0] - b[..., 2], b[..., 0] - a[..., 2],
+                              a[..., 1] - b[..., 3], b[..., 1] - a[..., 3]])
+
+
+def contact_arrays(options):
+    """Net number, poly boxes, licon, pad, access and whether it holds one, of each contact."""
+    nets = {net: number for number, net in enumerate(sorted({option.net for option in options}))}
+    most = max(len(option.poly) for option in options)
+    # the first poly box stands in for any a contact has fewer of
+    poly = np.stack([_boxes(option.poly + (option.poly[0],) * (most - len(option.poly))) for option in options])
+    return (np.array([nets[option.net] for option in options], np.int64), poly,
+            _boxes([option.licon for option in options]), _boxes([option.pad for option in options]),
+            _boxes([option.pad if option.access is None else option.access for option in options]),
+            np.array([option.access is not None for option in options], np.uint8))
 
 
 def draw_contacts(drawing, contacts):
@@ -409,7 +429,16 @@ class Router:
         self.grid = {LI: np.full(shape, FREE, np.int16), M1: np.full(shape, FREE, np.int16)}
         self.pads = np.full(shape, FREE, np.int16)
         self.cuts = np.zeros(shape, bool)
-        self.cut_at = set()
+        self.cut_at = np.zeros(shape, np.uint8)
+
+        # the search's generation and cost, and parent, of each (layer, x, y,
+        # heading), and its reachability flood
+        states = 2 * shape[0] * shape[1] * 3
+        self.known = np.zeros((states, 2), np.int32)
+        self.parent = np.empty(states, np.int32)
+        self.generation = 0
+        self.seen = np.empty(2 * shape[0] * shape[1], np.uint8)
+        self.queue = np.empty(2 * shape[0] * shape[1], np.int64)
 
         # met1 keeps out of the rail bands and off the cell sides
         band = nm(template.RAIL_BAND)
@@ -423,6 +452,7 @@ class Router:
         # li1 crossing the middle band goes straight through it
         reach = nm(template.LI_RAIL) // 2 + nm(rules.LI_SPACE) + nm(rules.LI_WIDTH) // 2
         self.crossing = (np.abs(self.ys - MIDDLE) < reach)
+        self.crossing_bytes = self.crossing.astype(np.uint8)
 
         # a crossing keeps li1 spacing to the neighbours' whole rails at the cell sides
         side = nm(rules.LI_SPACE) + nm(rules.LI_WIDTH) // 2
@@ -469,7 +499,8 @@ class Router:
         self.cuts[i0:i1, j0:j1] = True
         i = np.searchsorted(self.xs, (box.x0 + box.x1) // 2)
         j = np.searchsorted(self.ys, (box.y0 + box.y1) // 2)
-        self.cut_at.add((int(i), int(j)))
+        if i < len(self.xs) and j < len(self.ys):
+            self.cut_at[i, j] = 1
 
     def _open(self, layer, i, j, net_id):
         value = self.grid[layer][i, j]
@@ -485,61 +516,33 @@ class Router:
         return {(LI, i, j) for i in range(i0, i1) for j in range(j0, j1) if self._open(LI, i, j, net_id)}
 
     def search(self, sources, targets, net_id):
+        """Cheapest path from a source node to a target node on li1, by the A* of search.c."""
         if not sources or not targets:
             return None
-        tx0 = min(i for _, i, _ in targets)
-        tx1 = max(i for _, i, _ in targets)
-        ty0 = min(j for _, _, j in targets)
-        ty1 = max(j for _, _, j in targets)
-
-        def estimate(i, j):
-            return max(tx0 - i, 0, i - tx1) + max(ty0 - j, 0, j - ty1)
-
-        best, parent, heap = {}, {}, []
-        for layer, i, j in sources:
-            state = (layer, i, j, 2)
-            best[state] = 0
-            heapq.heappush(heap, (estimate(i, j), 0, state))
         nx, ny = len(self.xs), len(self.ys)
-        expanded = 0
-        while heap:
-            expanded += 1
-            if expanded > MAX_EXPANDED:
-                return None
-            _, cost, state = heapq.heappop(heap)
-            if best.get(state, 1 << 60) < cost:
-                continue
-            layer, i, j, heading = state
-            if (layer, i, j) in targets and layer == LI:
-                path = [state]
-                while path[-1] in parent:
-                    path.append(parent[path[-1]])
-                return [(s[0], s[1], s[2]) for s in reversed(path)]
-            steps = []
-            for di, dj, direction in ((1, 0, 0), (-1, 0, 0), (0, 1, 1), (0, -1, 1)):
-                a, b = i + di, j + dj
-                if not (0 <= a < nx and 0 <= b < ny):
-                    continue
-                if layer == LI and direction == 0 and (self.crossing[j] or self.crossing[b]):
-                    continue
-                if not self._open(layer, a, b, net_id):
-                    continue
-                step = M1_FACTOR if layer == M1 else 1
-                if heading != 2 and heading != direction:
-                    step += TURN
-                steps.append(((layer, a, b, direction), step))
-            other = M1 if layer == LI else LI
-            if self.metal1 and self._open(other, i, j, net_id) and self._open(LI, i, j, net_id) and not self.crossing[j]:
-                value = self.pads[i, j]
-                if (value == FREE or value == net_id) and (not self.cuts[i, j] or (i, j) in self.cut_at):
-                    steps.append(((other, i, j, 2), VIA_COST))
-            for following, step in steps:
-                total = cost + step
-                if total < best.get(following, 1 << 60):
-                    best[following] = total
-                    parent[following] = state
-                    heapq.heappush(heap, (total + estimate(following[1], following[2]), total, following))
-        return None
+        ends = np.array(list(targets), np.int64).reshape(-1, 3)
+        on_li = np.zeros((nx, ny), np.uint8)
+        on_li[ends[ends[:, 0] == LI, 1], ends[ends[:, 0] == LI, 2]] = 1
+        starts = np.array(list(sources), np.int64).reshape(-1, 3)
+        self.generation += 1
+        end = native.library().jorel_search(
+            nx, ny, self.grid[LI], self.grid[M1], self.pads, self.cuts.view(np.uint8), self.cut_at,
+            self.crossing_bytes, int(self.metal1), net_id, len(starts), starts, on_li,
+            int(ends[:, 1].min()), int(ends[:, 1].max()), int(ends[:, 2].min()), int(ends[:, 2].max()),
+            M1_FACTOR, TURN, VIA_COST, MAX_EXPANDED,
+            self.known, self.parent, self.generation, self.seen, self.queue)
+        if end == native.NO_MEMORY:
+            raise RetargetError("the route search ran out of memory")
+        if end < 0:
+            return None
+        slots = [int(end)]
+        while self.parent[slots[-1]] >= 0:
+            slots.append(int(self.parent[slots[-1]]))
+        path = []
+        for slot in reversed(slots):
+            node = slot // 3
+            path.append((node // (nx * ny), (node // ny) % nx, node % ny))
+        return path
 
     def shapes(self, path):
         """li1 and met1 wires, mcon and pads along a path."""

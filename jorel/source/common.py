@@ -2,8 +2,12 @@
 # common.py                  Shared PDKMaster helpers for source cells
 # =============================================================================
 
+import importlib
+import importlib.util
+import sys
 from collections import deque
 from functools import cache
+from types import SimpleNamespace
 
 import klayout.db as kdb
 from c4m.flexcell import activecolumnscell as _acc
@@ -76,11 +80,42 @@ MATCH_TOLERANCE  = 0.0015
 # Factory
 # -----------------------------------------------------------------------------
 
+PDK = "c4m.pdk.sky130"
+
+
+@cache
+def pdk():
+    """The technology and standard-cell factory of c4m-pdk-sky130, without its IO library.
+
+    The package's __init__ imports its io module, which builds the whole IO
+    gallery at import, the longest step of a source build and one that no
+    source cell uses. Its pdkmaster and stdcell modules are loaded here under a package
+    entry whose __init__ does not run, and the entry is then removed, so a
+    later import of the package runs its __init__ and reuses both modules.
+    """
+    if PDK in sys.modules:
+        package = sys.modules[PDK]
+        return SimpleNamespace(tech=package.tech, gds_layers=package.gds_layers,
+                               stdcellcanvas=package.stdcellcanvas, StdCellFactory=package.StdCellFactory)
+    spec = importlib.util.find_spec(PDK)
+    if spec is None:
+        raise SourceError(f"{PDK} is not installed")
+    stub = importlib.util.module_from_spec(spec)
+    sys.modules[PDK] = stub
+    try:
+        technology = importlib.import_module(f"{PDK}.pdkmaster")
+        stdcell = importlib.import_module(f"{PDK}.stdcell")
+    finally:
+        if sys.modules.get(PDK) is stub:
+            del sys.modules[PDK]
+    return SimpleNamespace(tech=technology.tech, gds_layers=technology.gds_layers,
+                           stdcellcanvas=stdcell.stdcellcanvas, StdCellFactory=stdcell.StdCellFactory)
+
+
 @cache
 def factory():
-    # The sky130 PDK takes a few seconds to load, so it is imported here
-    # rather than when the package is imported.
-    from c4m.pdk import sky130
+    # The PDK is loaded here rather than when the package is imported.
+    sky130 = pdk()
     from pdkmaster.design import library as _lbry
 
     library = _lbry.RoutingGaugeLibrary(
@@ -426,7 +461,7 @@ def spice_netlist(name, circuit):
 # -----------------------------------------------------------------------------
 
 def gds_layout(name, layout):
-    from c4m.pdk import sky130
+    sky130 = pdk()
 
     pya_layout = export2db(
         layout, gds_layers=sky130.gds_layers, cell_name=name,
@@ -469,7 +504,7 @@ def _touching(regions, box):
 
 
 def _gates(name, circuit, layout):
-    from c4m.pdk import sky130
+    sky130 = pdk()
 
     primitives = sky130.tech.primitives
     poly_mask  = primitives["poly"].mask

@@ -22,8 +22,6 @@ TABLE = CellTable(
     widths     = LOW_DOMAIN_WIDTHS,
     overrides  = CONTENTION,
     latch      = LATCH,
-    style      = "corridor",
-    sites      = 9,
 )
 
 # X = A, with A swinging from vss to vddl

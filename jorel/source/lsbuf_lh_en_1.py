@@ -24,8 +24,6 @@ TABLE = CellTable(
     widths     = LOW_DOMAIN_WIDTHS,
     overrides  = CONTENTION,
     latch      = LATCH,
-    style      = "corridor",
-    sites      = 9,
 )
 
 # X = A & !ISO, with A swinging from vss to vddl and ISO from vss to vdd. The

@@ -43,8 +43,8 @@ site, and the area is that of the cell outline.
 |---|---|---|---|---|
 | jorel_clamp0_1 | X = A & !ISO | 3 | 7.5072 | sky130_fd_sc_hd__lpflow_inputiso0p_1 |
 | jorel_clamp1_1 | X = A \| ISO | 3 | 7.5072 | sky130_fd_sc_hd__lpflow_inputiso1p_1 |
-| jorel_lsbuf_lh_cmls_1 | X = A, A from the VDDL domain | 9 | 22.5216 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 |
-| jorel_lsbuf_lh_en_1 | X = A & !ISO, A from the VDDL domain | 9 | 22.5216 | lsbuf_lh_isowell_tap_1 followed by lpflow_inputiso0p_1 |
+| jorel_lsbuf_lh_cmls_1 | X = A, A from the VDDL domain | 8 | 20.0192 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 |
+| jorel_lsbuf_lh_en_1 | X = A & !ISO, A from the VDDL domain | 8 | 20.0192 | lsbuf_lh_isowell_tap_1 followed by lpflow_inputiso0p_1 |
 
 Both shifters are contention-mitigated: a series pfet on each cross-coupled
 pull-up is gated by the same low-domain signal as the pull-down below it. The
@@ -72,18 +72,22 @@ doc/kit_comparison.rst was written from.
 | jorel_lsbuf_lh_cmls_1 | A = 0 | 0 | 2.96 | 13.9 | 9.69 |
 | jorel_lsbuf_lh_cmls_1 | A = 1 | VPWR | 0.416 | 18.0 | 0.282 |
 | jorel_lsbuf_lh_en_1 | A = 0 | 0 | 2.95 | 13.7 | 9.69 |
-| jorel_lsbuf_lh_en_1 | A = 1 | 0 | 0.337 | 16.0 | 0.505 |
+| jorel_lsbuf_lh_en_1 | A = 1 | 0 | 0.337 | 16.0 | 0.504 |
 | kit lsbuf_lh_isowell_tap_1, lowest stable state | | | 3.79 | 34.6 | 8.44 |
 | kit lsbuf_lh_isowell_tap_1 into lpflow_inputiso0p_1, lowest | | | 10.6 | 42.8 | 27.2 |
 
-Each history finds both states through its seeds, so both histories report
-the same worst state. The cost of the two devices is two sites on
-jorel_lsbuf_lh_en_1 and three on jorel_lsbuf_lh_cmls_1, 9 sites (22.52 um2)
-each, 0.64 and 0.53 of the kit counterparts' area. The worst delay ratio to
-the kit rose by 9% at ss, to 1.814 (cmls) and 1.490 (en), and stayed within
-0.3% at tt (1.703 and 1.440) and fell at ff (1.594 and 1.388). Leakage with
-VDDL on rose by 2% in the states with A = 0, from the keeper on X_N, and is
-unchanged with A = 1.
+Each history but one finds both states through its seeds, so both report
+the same worst state. The exception is jorel_lsbuf_lh_en_1 from A = 1 at ff,
+whose seeds all settle in the 0.504 pW state, while the history from A = 0
+finds the 9.69 pW state there. Leakage with VDDL on rose by 2% in the states
+with A = 0, from the keeper on X_N, and is unchanged with A = 1.
+
+Both shifters are 8 sites wide (20.02 um2), 0.57 (cmls) and 0.47 (en) of the
+kit counterparts' area. At 9 sites, the width that their tables fixed before
+the full placement search (section 3), the worst delay ratio to the kit was
+1.814 (cmls) and 1.490 (en) at ss. The 8-site cells are slower, with a ratio
+of 1.964 and 1.550 at ss, 1.856 and 1.510 at tt, and 1.767 and 1.469 at ff,
+against a limit of 2, so the width was bought with 8% of the cmls delay.
 
 The other five cells of the JOREL Architecture (section 2) are listed as
 pending.
@@ -115,10 +119,11 @@ fails where a library cell is not used (section 5).
 
 ## 3. Retargeter
 
-`python -m jorel retarget CELL [--glb CLASS=SCALE,...] [--source pdkmaster|fallback] [--out DIR]`
+`python -m jorel retarget CELL [--glb CLASS=SCALE,...] [--source pdkmaster|fallback] [--out DIR] [--times FILE]`
 writes the GDS, the .mag (saved by Magic from the GDS through
 scripts/gds2mag.tcl), the LEF, the CDL written from the retargeted circuit
-and a JSON report. Without `--out` the views go to the repository's view
+and a JSON report. `--times` also writes the time of each step and the
+placements tried, as JSON. Without `--out` the views go to the repository's view
 folders. `make cells` writes them under build/ (the .mag views in
 build/mag/), and `make views` copies them, with the Liberty and Verilog of
 section 4, into mag/, lef/, cdl/, lib/ and verilog/, where they are committed
@@ -152,9 +157,43 @@ PDKMaster path.
 
 The placement search tries every split of the stages between the two rows,
 packed as the kit's cells are, with the gates spread for their contacts, or
-with a break in the diffusion between stages for an li1 crossing. A cell table
-may fix the row style and the width that the search starts from, as the
-shifters' tables do, because a full search costs minutes.
+with a break in the diffusion between stages for an li1 crossing. It starts at
+the narrowest width that any placement fits and widens the cell one site at a
+time, up to five sites wider. At each width it routes up to 4 placements on li1
+alone, as the kit's cells are wired, and then up to 16 with met1 crossings,
+corridor placements first, then spread and packed ones. A placement gets two
+routing attempts, the second with the net that failed routed first, or with
+the next set of gate contacts where that net already led. Only a placement
+whose gate contacts all find a legal place counts. These counts bound the
+search, so a narrower placement that routes can still be missed. A cell table
+may fix the row style or a starting width, and no cell's table does.
+
+The router is an A* search on a 10 nm grid over li1 and met1. Its inner loops,
+the search and the walk over each row's gate contact sets, are C in
+jorel/retarget/search.c, which `make setup` compiles with plain `-O2` into
+jorel/retarget/_search.so. A missing or stale library stops the retargeter.
+The C search pops its states in the same order as the Python search that it
+replaced, so the routes are the same, and tests/test_route_search.py compares
+both on small cases. The source build loads c4m-pdk-sky130's technology and
+standard-cell modules without the package's `__init__`, which would build
+the whole IO library of c4m-flexio on import.
+
+`make bench-retarget` retargets each cell once, one after another on core 0,
+and prints the wall time, the time of the source build, the placement, the
+routing and the views, the placements and attempts tried, and the widths
+tried and found. The table below is from a run at the commit that added the
+compiled search, on the 8-core CI machine with no other job running. A
+second run straight after gave wall times of 2.6, 2.3, 17.9 and 16.2 s. The
+commit before it took 23.3, 10.2, 270 and 265 s for the same cells, one after
+another on one core, with the shifters at their fixed 9 sites in the corridor
+style.
+
+| cell | wall (s) | source (s) | place (s) | route (s) | views (s) | placements | attempts | widths tried (sites) | width (sites) |
+|---|---|---|---|---|---|---|---|---|---|
+| jorel_clamp0_1 | 1.9 | 0.3 | 0.0 | 0.2 | 0.6 | 5 | 13 | 3 | 3 |
+| jorel_clamp1_1 | 1.7 | 0.3 | 0.0 | 0.1 | 0.6 | 1 | 1 | 3 | 3 |
+| jorel_lsbuf_lh_cmls_1 | 18.4 | 0.4 | 1.3 | 15.1 | 0.8 | 74 | 220 | 5 to 8 | 8 |
+| jorel_lsbuf_lh_en_1 | 18.3 | 0.4 | 0.9 | 15.4 | 0.8 | 53 | 158 | 5 to 8 | 8 |
 
 The Verilog model of each cell is written from its function table. Without
 `USE_POWER_PINS` it holds the plain function. With it, the model follows the
