@@ -735,3 +735,28 @@ def test_contact_arrays_short_of_one_field_fail():
         native.contact_sets([3], (net, poly, licon[:2], pad, access, held), SPACES, 10, 100)
     with pytest.raises(RetargetError, match="do not hold 3 options"):
         native.contact_sets([3], (net, poly[:, 0], licon, pad, access, held), SPACES, 10, 100)
+
+
+def test_grid_too_large_for_the_state_numbers_is_refused():
+    # the size check comes before any array is read, so one-element arrays stand in
+    small = {kind: np.zeros(1, kind) for kind in (np.int16, np.uint8, np.int64, np.int32)}
+    known = np.zeros((1, 2), np.int32)
+    end = native.library().jorel_search(
+        1 << 20, 1, small[np.int16], small[np.int16], small[np.int16], small[np.uint8], small[np.uint8],
+        small[np.uint8], 1, 0, 1, np.zeros(3, np.int64), small[np.uint8], 0, 0, 0, 0,
+        route.M1_FACTOR, route.TURN, route.VIA_COST, route.MAX_EXPANDED,
+        known, small[np.int32], 1, small[np.uint8], small[np.int64])
+    assert end == native.NO_ROOM
+
+
+def test_search_without_room_fails(monkeypatch):
+    router = small_router()
+
+    class Full:
+        def jorel_search(self, *arguments):
+            return native.NO_ROOM
+
+    monkeypatch.setattr(native, "library", lambda: Full())
+    sources, targets, net_id = ends(router, "left low", "left high")
+    with pytest.raises(RetargetError, match="out of memory, or its grid is too large"):
+        router.search(sources, targets, net_id)

@@ -14,8 +14,9 @@ from .table import RetargetError
 SOURCE  = Path(__file__).with_name("search.c")
 LIBRARY = Path(__file__).with_name("_search.so")
 
-# what jorel_search returns where it finds no route
-HEAP_EMPTY, PAST_LIMIT, NO_MEMORY = -1, -2, -3
+# what jorel_search returns where memory runs out or the grid is too large
+# for its state numbers; every other negative value means no route
+NO_ROOM = -3
 
 
 def _array(dtype):

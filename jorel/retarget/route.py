@@ -531,8 +531,8 @@ class Router:
             int(ends[:, 1].min()), int(ends[:, 1].max()), int(ends[:, 2].min()), int(ends[:, 2].max()),
             M1_FACTOR, TURN, VIA_COST, MAX_EXPANDED,
             self.known, self.parent, self.generation, self.seen, self.queue)
-        if end == native.NO_MEMORY:
-            raise RetargetError("the route search ran out of memory")
+        if end == native.NO_ROOM:
+            raise RetargetError("the route search ran out of memory, or its grid is too large")
         if end < 0:
             return None
         slots = [int(end)]
