@@ -3,10 +3,9 @@
  * =============================================================================
  *
  * The A* of Router.search and the depth-first walk of row_contact_sets in
- * route.py, compiled because Python spends most of a shifter's retarget in
- * them. Each follows its Python statement for statement, so that it pops,
- * relaxes and counts in the same order and finds the same routes and sets.
- * route.py loads the library with ctypes; make setup builds it.
+ * route.py, compiled because Python spent most of a shifter's retarget in
+ * them. Both pop, relax and count in the order of the Python loops that they
+ * replaced, so they find the same routes and sets.
  */
 
 #include <stdint.h>
