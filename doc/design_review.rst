@@ -172,10 +172,11 @@ for the low-domain library and stands as a row of signoff/pending.
 3. Later findings
 =================
 
-The review gained findings 15 to 27 after the first two readings. The ones
+The review gained findings 15 to 37 after the first two readings. The ones
 below concern parts that are now built: the central four cells, their
-characterisation, the retargeter, the xdom block, the cell lists and the view
-folders. The others are added with the parts they concern.
+characterisation, the retargeter, the xdom block, the cell lists, the view
+folders and the resolution rule of the leakage figures. Section 4 lists the
+others.
 
 .. list-table::
    :header-rows: 1
@@ -343,3 +344,156 @@ folders. The others are added with the parts they concern.
        ``make cells CELLS=jorel_clamp0_1`` writes
        build/mag/jorel_clamp0_1.mag, which the [library] layout reads;
        [[rebuilt]] of mag/\*.mag against build/mag/\*.mag
+   * - 28
+     - jorel_clamp0_1's leakage with VDDL on (state !A&!ISO at ff) moved from
+       0.2440 to 0.2329 pW in the Liberty when only the shifters changed. Its
+       1e-15 figure was the same in both sessions, but its move to 1e-17 grew
+       from just under 5% to 5.03%, so the figure written switched from the
+       1e-15 value to the 1e-16 one.
+     - medium
+     - The figure written is the one at the smaller gmin of the pair that
+       resolves, 1e-17 or 1e-18 for leakage with VDDL on and 1e-19 in sleep.
+       A figure at the edge of the band then moves by no more than one step
+       of gmin when the pair that resolves changes.
+     - ``test_figure_at_the_edge_of_the_band_moves_no_more_than_one_gmin_step``,
+       ``test_resolved_just_past_five_percent_falls_to_the_next_pair`` and
+       ``test_resolved_past_five_percent_in_every_pair_fails`` in
+       tests/test_characterise.py; ``test_pickers_write_the_figure_at_the_smaller_gmin``
+       in tests/test_sleep.py; ``test_clamp0_leakage_alone_equals_the_full_session``
+       in tests/test_leakage_session.py (``make test-built``), which
+       characterises jorel_clamp0_1 alone at ff and holds every leakage
+       figure within 1% of the full session
+
+4. Findings on parts not built yet
+==================================
+
+Findings 18, 19 and 29 to 37 came from later readings of the plan, a second
+simulation and a hand calculation. Each concerns a part that is not built
+yet, so each is covered for now by the row of signoff/pending that stands for
+that part. The row goes when the part is built, and the finding then names the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - 18
+     - Twelve variants at one L scale on every class change no class on its
+       own and no width, yet each class's default was to be drawn from them.
+       Width is the larger lever on GIDL at ff: an off hvt pfet falls from
+       5.08 to 0.21 pA as L goes from 0.15 to 0.21 um at W 1.0 um, but only
+       from 4.77 to 3.80 pA at W 0.42 um.
+     - high
+     - A device-level sweep across the model bins narrows each class, and
+       variants that change one class at a time decide it from extraction.
+       ``make glb`` keeps the three settings on every core cell.
+     - ``plan:study:glb``
+   * - 19
+     - Setup and hold of one flip-flop, ten more gate arcs, twelve GLB
+       variants and a lowkit sign-off run with no budget line came to about
+       66 minutes of CI against 60.
+     - high
+     - Budget lines from measured unit costs, lowkit only for the cells that
+       the synthesised low domain uses, a 6-step bisection, the GLB's 1.0
+       setting taken from the default build, and a stated order of cuts.
+     - ``plan:lib:lowkit`` and ``plan:study:glb``, whose stages print their
+       times in .ci/run when they are built
+   * - 29
+     - A plain cross-coupled shifter with its VDDL-fed input pfet (3 x 1.0 um)
+       in the VPWR n-well, entering sleep from A = 1, keeps the inverter output
+       at 316 mV (tt) and 440 mV (ff). That half-opens 2.6 um of latch
+       pull-downs and draws 1.63 nA and 13.7 nA. The node rule exempted the
+       node, because its channels reach only rails at 0 V.
+     - high
+     - A node with a diffusion in a well at a live supply is judged. It passes
+       when it is held, or when every channel that it gates is in series with
+       a device cut off at its source rail or, for a pfet, is in strong
+       inversion. A cell with a VDDL-fed pfet in the VPWR well meets this
+       rule or takes an own VDDL well.
+     - ``plan:cell:jorel_lsbuf_lh_xc_1``, which brings the widened rule to
+       ``jorel check-sleep-nodes`` with its failing case (finding 34)
+   * - 30
+     - The kit's lpflow_lsbuf_lh_hl_isowell_tap_1, taken into sleep as the
+       low-to-high cells are, floats at 339 mV (tt) and 612 mV (ff) and draws
+       1.34 nW and 1.02 uW. A high-to-low buffer at 5.5 and 19.8 pW would
+       then show a ratio of 0.004 although it draws 2.0 times the kit when
+       the kit cell is wired as a high-to-low buffer.
+     - high
+     - The counterpart is wired as the cell is used (VPWRIN on VPWR, VPWR and
+       VPB on VDDL). jorel_lsbuf_hl_1 takes its own VDDL well by default.
+     - ``plan:cell:jorel_lsbuf_hl_1``
+   * - 31
+     - A high-to-low buffer in sleep at ff with A = 1 draws 10.17 pA from VPB,
+       of which 5.08 pA leaves through VDDL at 0 V. Summed as one signed
+       current the total is 5.09 pA (9.9 pW), where the power is 19.8 pW.
+     - medium
+     - Every leakage figure is the signed sum of pin voltage times pin
+       current. The characteriser and the sleep bench already sum power per
+       pin.
+     - ``test_power_is_vpwr_and_vpb_at_vdd_and_vddl_at_zero`` in
+       tests/test_sleep.py for the sum today; the hand sum on a buffer
+       netlist waits for ``plan:cell:jorel_lsbuf_hl_1``
+   * - 32
+     - jorel_lsbuf_lh_cmls_1 from its CDL (0.1 ns ramp, 5 fF) falls in
+       0.464 ns at tt's own supplies and in 0.845 ns with VDDL at 1.08 V under
+       VPWR at 1.95 V, and at ff in 0.292 against 0.840 ns. A Liberty at each
+       corner's own supplies understates the shifter's delay up to 2.9
+       times, and the block is timed on it.
+     - high
+     - A gap view per corner (lib/jorel__CORNER_gap.lib), and every crossing
+       path of the block timed on the slower of the two views.
+     - ``plan:lib:gap_view``
+   * - 33
+     - A high-to-low buffer with every pfet in its own VDDL well draws exactly
+       0 W in sleep at both gmin settings, so the 5% rule cannot resolve it
+       and its sleep row cannot pass. check-sleep-nodes finds no node to
+       judge and reports a fault.
+     - high
+     - A figure is also resolved when it moves by less than 1 fW, and a
+       resolved figure below 1 fW is written as 1 fW and marked as a bound,
+       for a cell's own figure only. A cell with no node to judge passes
+       check-sleep-nodes with the reason printed.
+     - ``plan:cell:jorel_lsbuf_hl_1``
+   * - 34
+     - A plain cross-coupled shifter with the series VDDL-gated nfet but no
+       keepers settles from A = 1 with X_N at 266 mV (tt, 204 pW) and 0.73 V
+       (ff, 13 uW), held by neither device. Its planned failing case failed
+       under the old node rule too, so it could not test the widened one.
+     - high
+     - jorel_lsbuf_lh_xc_1 carries the central shifters' keepers and differs
+       from jorel_lsbuf_lh_cmls_1 only in the series contention pfets. The
+       failing case of the widened rule is jorel_lsbuf_lh_cmls_1 without its
+       VDDL-gated nfet, which holds every latch node and fails at A_N alone.
+     - ``plan:cell:jorel_lsbuf_lh_xc_1``
+   * - 35
+     - The lock holds the gap corners, but no configuration judged the gap
+       views and no budget line held their runs, so the block would be timed
+       on Liberty that nothing compares with ngspice.
+     - high
+     - signoff/jorel_gap.toml includes the locked gap limits and judges the
+       gap views on the extracted netlists (logic, liberty, arcs and rebuilt),
+       with its own budget lines.
+     - ``plan:lib:gap_view``
+   * - 36
+     - The kit's high-to-low buffer keeps A live in sleep, so its two states
+       are two values of A (2.72 against 0.0725 pW at tt). Set against its
+       lowest state, a buffer at 2.0 times the kit with A = 1 would score 76
+       at tt and 900 at ff.
+     - high
+     - A cell whose A stays live in sleep is set against its counterpart at
+       the same value of A, and its ratio is the worse of the two.
+     - ``plan:cell:jorel_lsbuf_hl_1``
+   * - 37
+     - The frame allowed no tap inside a cell, so an own VDDL well would
+       float while the CDL ties the pfet bodies to VDDL, and LVS fails. The
+       own well was also costed at the 1.27 um well spacing, while a
+       neighbour's VPWR well reaches 0.19 um into the cell at each side.
+     - medium
+     - One VDDL n-tap is allowed in a cell's own VDDL well, and the own well
+       is costed at 1.46 um from each side plus the tap.
+     - ``plan:cell:jorel_lsbuf_hl_1``

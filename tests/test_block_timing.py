@@ -3,6 +3,8 @@
 # =============================================================================
 
 import dataclasses
+import os
+import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -81,6 +83,13 @@ def test_slack_against_its_mark_fails():
         violated_path(text)
 
 
+@pytest.mark.parametrize("line", ["-0.252906   slack (UNKNOWN)", "slack (UNKNOWN)"])
+def test_unknown_slack_fails(line):
+    text = VIOLATED.read_text().replace("-0.252906   slack (VIOLATED)", line)
+    with pytest.raises(TimingError, match="unreadable slack summary"):
+        violated_path(text)
+
+
 def test_report_before_its_end_fails():
     text = REPORT.read_text()
     with pytest.raises(TimingError, match="stops before its end"):
@@ -118,6 +127,13 @@ def test_path_without_its_rules_fails():
 def test_garbled_summary_fails():
     with pytest.raises(TimingError, match="unreadable summary line"):
         timing.parse_report(edited(("worst slack max 8.525508", "worst slack max 8.52.5508")))
+
+
+@pytest.mark.parametrize("count", ["Found 1 unannotated drivers.\n clkload0/X\n",
+                                   "Found 0 partially unannotated drivers.\n"])
+def test_annotation_with_one_driver_count_fails(count):
+    with pytest.raises(TimingError, match="without both driver counts"):
+        timing.parse_report(edited((count, "")))
 
 
 def test_missing_report_file_fails(tmp_path):
@@ -260,6 +276,15 @@ def test_high_register_timed_on_the_low_tables_fails():
         timing.verify(timing.parse_report(text), TT)
 
 
+def test_delay_calculation_0_015_C_off_its_corner_fails_and_0_005_C_passes():
+    conditions = "P = 1.000 V = 1.800 T = 25.000"
+    near = edited((conditions, "P = 1.000 V = 1.800 T = 25.005"))
+    timing.verify(timing.parse_report(near), TT)
+    off = edited((conditions, "P = 1.000 V = 1.800 T = 25.015"))
+    with pytest.raises(TimingError, match="calculated at 1.8 V and 25.015 C"):
+        timing.verify(timing.parse_report(off), TT)
+
+
 def test_register_without_a_hold_check_fails():
     text = REPORT.read_text()
     body = section(text, LOW_HOLD)
@@ -343,3 +368,27 @@ def test_cli_dispatches_block_timing(monkeypatch):
     monkeypatch.setattr(timing, "main", lambda argv: seen.append(argv) or 7)
     assert cli.main(["block-timing", "--allow-violations"]) == 7
     assert seen == [["--allow-violations"]]
+
+
+# -----------------------------------------------------------------------------
+# Tools and the document
+# -----------------------------------------------------------------------------
+
+def test_tool_output_is_returned_and_a_failed_run_fails():
+    env = dict(os.environ)
+    assert timing.run([sys.executable, "-c", "print('sta ready')"], env, "case") == "sta ready\n"
+    failing = [sys.executable, "-c", "import sys; print('cannot read 6_final.spef'); sys.exit(3)"]
+    with pytest.raises(TimingError, match="case: exit status 3: cannot read 6_final.spef"):
+        timing.run(failing, env, "case")
+
+
+def test_register_table_right_aligns_the_slack_columns():
+    report = timing.parse_report(REPORT.read_text())
+    worst_paths = {"tt": (report.worst_setup, report.worst_hold), "ss": (report.worst_setup, report.worst_hold)}
+    text = timing.render({"tt": report, "ss": report}, worst_paths, {"tt": TT, "ss": TT}, "nokit")
+
+    registers = text[text.index("## 5. Registers"):text.index("## 6. Checks")]
+    head, rule = [[cell.strip() for cell in line.strip("|").split("|")]
+                  for line in registers.splitlines() if line.startswith("|")][:2]
+    right = [name for name, cell in zip(head, rule) if cell.endswith(":")]
+    assert right == ["tt setup (ns)", "tt hold (ns)", "ss setup (ns)", "ss hold (ns)"]

@@ -42,13 +42,23 @@ def test_worst_refuses_what_is_no_measurement(values):
 # gmin resolution
 # -----------------------------------------------------------------------------
 
-def test_resolved_just_inside_five_percent():
-    assert resolved({1e-15: 1.0, 1e-16: 0.97, 1e-17: 0.9501, 1e-18: 0.95}, "x") == (1.0, 1e-15)
+def test_resolved_just_inside_five_percent_takes_the_finer_figure():
+    assert resolved({1e-15: 1.0, 1e-16: 0.97, 1e-17: 0.9501, 1e-18: 0.95}, "x") == (0.9501, 1e-17)
 
 
 def test_resolved_just_past_five_percent_falls_to_the_next_pair():
     value, gmin = resolved({1e-15: 1.0, 1e-16: 0.96, 1e-17: 0.9499, 1e-18: 0.95}, "x")
-    assert (value, gmin) == (0.96, 1e-16)
+    assert (value, gmin) == (0.95, 1e-18)
+
+
+def test_figure_at_the_edge_of_the_band_moves_no_more_than_one_gmin_step():
+    # the same figure in two sessions, with its 1e-15 value just inside and
+    # just past the band; only the pair that resolves changes
+    finer = {1e-16: 0.2400, 1e-17: 0.2330, 1e-18: 0.2329}
+    inside, _ = resolved({1e-15: 0.2440, **finer}, "x")
+    past, _ = resolved({1e-15: 0.2453, **finer}, "x")
+    assert abs(0.2440 - 0.2330) < 0.05 * 0.2440 < abs(0.2453 - 0.2330)
+    assert abs(inside - past) <= abs(finer[1e-17] - finer[1e-18]) + 1e-12
 
 
 def test_resolved_past_five_percent_in_every_pair_fails():
@@ -59,7 +69,7 @@ def test_resolved_past_five_percent_in_every_pair_fails():
 def test_resolved_moving_up_counts_too():
     with pytest.raises(FigureError, match="unresolved"):
         resolved({1e-15: 1.0, 1e-17: 1.0501}, "x")
-    assert resolved({1e-15: 1.0, 1e-17: 1.0499}, "x") == (1.0, 1e-15)
+    assert resolved({1e-15: 1.0, 1e-17: 1.0499}, "x") == (1.0499, 1e-17)
 
 
 def test_resolved_needs_two_settings_a_hundredfold_apart():

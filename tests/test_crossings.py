@@ -172,6 +172,17 @@ def test_domain_instance_must_exist(tmp_path, cells):
 
 
 # -----------------------------------------------------------------------------
+# Port lists
+# -----------------------------------------------------------------------------
+
+def test_ansi_ports_keep_their_directions_and_bounds():
+    module = crossings.Parser("module m(input a, output [1:0] y);\nendmodule\n", "m.v").modules()["m"]
+    assert module.ports == ["a", "y"]
+    assert module.directions == {"a": "input", "y": "output"}
+    assert module.nets == {"a": None, "y": (1, 0)}
+
+
+# -----------------------------------------------------------------------------
 # Inputs that cannot be read
 # -----------------------------------------------------------------------------
 

@@ -191,6 +191,12 @@ def test_worst_picks_the_greater_in_both_orders():
     assert sleep.worst([first, second], PARTS, "x")[1] == pytest.approx(7e-12)
 
 
+def test_pickers_write_the_figure_at_the_smaller_gmin():
+    states = _states((2.00e-12, 2.08e-12), (7.00e-12, 6.80e-12))
+    assert sleep.worst(states, PARTS, "x")[1] == pytest.approx(6.80e-12)
+    assert sleep.lowest(states, PARTS, "x")[1] == pytest.approx(2.08e-12)
+
+
 def test_lowest_picks_the_smaller_in_both_orders():
     first, second = _states((2e-12, 2e-12), (7e-12, 7e-12))
     assert sleep.lowest([first, second], PARTS, "x")[0] is first

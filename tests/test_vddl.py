@@ -22,10 +22,20 @@ REGION   = "REGIONS 1 ;\n    - LOW ( 5520 5440 ) ( 56120 16320 ) ;\nEND REGIONS\
 TOP      = 16320
 VIA      = "via2_3_1600_480_1_5_320_320"
 
-# the same via with two rows of cuts, declared ahead of END VIAS
+# the same via with two rows of cuts
 TALL     = "via2_3_1600_800_2_5_320_320"
-TALL_VIA = ("END VIAS\n", f"    - {TALL} + VIARULE M1M2_PR + CUTSIZE 150 150  + LAYERS met1 via met2"
-            "  + CUTSPACING 170 170  + ENCLOSURE 85 165 55 85  + ROWCOL 2 5  ;\nEND VIAS\n")
+TALL_VIA = (f"{TALL} + VIARULE M1M2_PR + CUTSIZE 150 150  + LAYERS met1 via met2"
+            "  + CUTSPACING 170 170  + ENCLOSURE 85 165 55 85  + ROWCOL 2 5")
+
+# the generated via again, with the metal offsets written out
+SHIFTED     = "via2_3_1600_480_1_5_320_320_offset"
+SHIFTED_VIA = (f"{SHIFTED} + VIARULE M1M2_PR + CUTSIZE 150 150  + LAYERS met1 via met2"
+               "  + CUTSPACING 170 170  + ENCLOSURE 85 165 55 85  + ROWCOL 1 5  + OFFSET {}")
+
+# a via drawn by rectangles, its met2 reaching 350 DBU up and down
+DRAWN     = "via2_drawn"
+DRAWN_VIA = (f"{DRAWN} + RECT met1 ( -200 -200 ) ( 200 200 ) + RECT via ( -75 -75 ) ( 75 75 )"
+             " + RECT met2 ( -100 -350 ) ( 100 350 )")
 
 
 def edited(tmp_path, *swaps):
@@ -43,7 +53,23 @@ def added(tmp_path, wiring, *swaps):
 
 
 def routed(tmp_path, wiring):
-    return edited(tmp_path, (NETS, NETS + f"    - VDDL + ROUTED {wiring} ;\n"))
+    return edited(tmp_path, (NETS, f"NETS 44 ;\n    - VDDL + ROUTED {wiring} ;\n"))
+
+
+def declared(via):
+    """Swaps that add a via to VIAS and raise its count to match."""
+    return ("VIAS 4 ;", "VIAS 5 ;"), ("END VIAS\n", f"    - {via} ;\nEND VIAS\n")
+
+
+def without(tmp_path, section, name):
+    """The case with one named statement cut out of a section."""
+    text = CASE.read_text()
+    header = text.index(f"\n{section} ")
+    start = text.index(f"\n    - {name} ", header) + 1
+    end = text.index(" ;\n", start) + 3
+    path = tmp_path / "pdn.def"
+    path.write_text(text[:start] + text[end:])
+    return path
 
 
 # -----------------------------------------------------------------------------
@@ -96,9 +122,9 @@ def test_extension_in_a_point_counts(tmp_path):
 
 def test_regular_wire_runs_half_its_width_past_its_end(tmp_path):
     # met1 is 0.14 um wide by default, so the wire reaches 70 DBU past its end
-    inside = edited(tmp_path, (NETS, NETS + f"    - VDDL + ROUTED met1 ( 20000 12000 ) ( 20000 {TOP - 70} ) ;\n"))
+    inside = routed(tmp_path, f"met1 ( 20000 12000 ) ( 20000 {TOP - 70} )")
     assert vddl.check(inside)[0] == []
-    past = edited(tmp_path, (NETS, NETS + f"    - VDDL + ROUTED met1 ( 20000 12000 ) ( 20000 {TOP - 69} ) ;\n"))
+    past = routed(tmp_path, f"met1 ( 20000 12000 ) ( 20000 {TOP - 69} )")
     faults, _ = vddl.check(past)
     assert len(faults) == 1 and "met1 wire" in faults[0]
 
@@ -139,11 +165,38 @@ def test_via_just_outside_fails(tmp_path):
 
 def test_via_with_two_rows_of_cuts(tmp_path):
     # two rows stand 470 DBU high and met1 encloses them by 165, so the via reaches 400 DBU each way
-    inside = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 400} ) {TALL}", TALL_VIA)
+    inside = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 400} ) {TALL}", *declared(TALL_VIA))
     assert vddl.check(inside)[0] == []
-    past = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 399} ) {TALL}", TALL_VIA)
+    past = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 399} ) {TALL}", *declared(TALL_VIA))
     faults, _ = vddl.check(past)
     assert len(faults) == 1 and f"via {TALL}" in faults[0] and "16.321" in faults[0]
+
+
+def test_via_with_zero_offsets_after_its_rule(tmp_path):
+    via = SHIFTED_VIA.format("0 0 0 0")
+    inside = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 240} ) {SHIFTED}", *declared(via))
+    assert vddl.check(inside)[0] == []
+    past = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 239} ) {SHIFTED}", *declared(via))
+    faults, _ = vddl.check(past)
+    assert len(faults) == 1 and f"via {SHIFTED}" in faults[0] and "16.321" in faults[0]
+
+
+def test_via_offset_moves_its_top_metal(tmp_path):
+    # met2 reaches 160 DBU up from the cuts and 360 once moved up by 200, past met1's 240
+    via = SHIFTED_VIA.format("0 0 0 200")
+    inside = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 360} ) {SHIFTED}", *declared(via))
+    assert vddl.check(inside)[0] == []
+    past = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 359} ) {SHIFTED}", *declared(via))
+    faults, _ = vddl.check(past)
+    assert len(faults) == 1 and f"via {SHIFTED}" in faults[0] and "16.321" in faults[0]
+
+
+def test_via_drawn_by_rectangles_is_judged_on_its_outline(tmp_path):
+    inside = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 350} ) {DRAWN}", *declared(DRAWN_VIA))
+    assert vddl.check(inside)[0] == []
+    past = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 349} ) {DRAWN}", *declared(DRAWN_VIA))
+    faults, _ = vddl.check(past)
+    assert len(faults) == 1 and f"via {DRAWN}" in faults[0] and "(19.8, 15.621)-(20.2, 16.321)" in faults[0]
 
 
 def test_via_outside_fails_even_on_met2(tmp_path):
@@ -158,6 +211,19 @@ def test_kit_via_is_judged_at_its_largest_outline(tmp_path):
     assert vddl.check(inside)[0] == []
     past = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 159} ) M1M2_PR_R")
     assert len(vddl.check(past)[0]) == 1
+
+
+# -----------------------------------------------------------------------------
+# Region test
+# -----------------------------------------------------------------------------
+
+def test_box_equal_to_a_region_rectangle_away_from_the_origin_is_inside():
+    assert vddl.inside((100, 0, 110, 10), [(100, 0, 110, 10)])
+
+
+@pytest.mark.parametrize("box", [(100, 0, 111, 10), (99, 0, 110, 10), (100, 0, 110, 11), (100, -1, 110, 10)])
+def test_box_one_past_a_region_rectangle_away_from_the_origin_is_not_inside(box):
+    assert not vddl.inside(box, [(100, 0, 110, 10)])
 
 
 # -----------------------------------------------------------------------------
@@ -202,6 +268,8 @@ def test_pin_without_placement_fails(tmp_path):
     (STRAP, STRAP.replace("+ SHAPE", "+ SHAPES")),
     (LAST, LAST.replace(" ;", "")),
     ("END DESIGN", ""),
+    (NETS, "NETS ;\n"),
+    (NETS, "NETS forty ;\n"),
 ])
 def test_garbled_def_fails(tmp_path, old, new):
     faults, _ = vddl.check(edited(tmp_path, (old, new)))
@@ -248,3 +316,65 @@ def test_command_exit_codes(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "VDDL: 22 shapes, each inside LOW or on met2"
     assert all(line.startswith(vddl.PREFIX) for line in lines[1:])
+
+
+# -----------------------------------------------------------------------------
+# Section counts
+# -----------------------------------------------------------------------------
+
+# header line and count of each section of the case
+HEADERS = {"VIAS": (44, 4), "REGIONS": (50, 1), "COMPONENTS": (53, 63), "PINS": (118, 12),
+           "SPECIALNETS": (142, 3), "NETS": (300, 43), "GROUPS": (346, 1)}
+
+# a statement more for a section, and the name of one to cut from it
+MORE = {"VIAS":        f"    - {TALL_VIA} ;\n",
+        "NETS":        "    - VDDL + ROUTED met2 ( 20000 12000 ) ( 20000 14000 ) ;\n",
+        "SPECIALNETS": "    - VDDX ( PIN VDDX ) + USE POWER ;\n"}
+FEWER = {"VIAS": "via5_6_1600_1600_1_1_1600_1600", "NETS": "q[5]", "SPECIALNETS": "VGND"}
+
+
+def miscounted(path, section, stated, holds):
+    line = HEADERS[section][0]
+    return [f"{vddl.PREFIX} {path} line {line}: {section} {stated} ; heads {holds} statements"]
+
+
+def test_committed_sections_hold_their_counts():
+    sections, _ = vddl.split_sections(CASE.read_text(), CASE)
+    assert {name: len(statements) for name, statements in sections.items()} == \
+        {name: count for name, (_, count) in HEADERS.items()}
+    assert vddl.check(CASE)[0] == []
+
+
+@pytest.mark.parametrize("section", MORE)
+def test_section_with_a_statement_more_than_its_count_fails(tmp_path, section):
+    path = edited(tmp_path, (f"END {section}\n", MORE[section] + f"END {section}\n"))
+    count = HEADERS[section][1]
+    assert vddl.check(path)[0] == miscounted(path, section, count, count + 1)
+
+
+@pytest.mark.parametrize("section", FEWER)
+def test_section_with_a_statement_fewer_than_its_count_fails(tmp_path, section):
+    path = without(tmp_path, section, FEWER[section])
+    count = HEADERS[section][1]
+    assert vddl.check(path)[0] == miscounted(path, section, count, count - 1)
+
+
+@pytest.mark.parametrize("change", [-1, 1], ids=["count low", "count high"])
+@pytest.mark.parametrize("section", HEADERS)
+def test_section_header_off_by_one_fails(tmp_path, section, change):
+    count = HEADERS[section][1]
+    path = edited(tmp_path, (f"\n{section} {count} ;", f"\n{section} {count + change} ;"))
+    assert vddl.check(path)[0] == miscounted(path, section, count + change, count)
+
+
+def test_stray_semicolon_in_a_section_fails(tmp_path):
+    path = edited(tmp_path, ("COMPONENTS 63 ;", "COMPONENTS 64 ;"), ("END COMPONENTS", ";\nEND COMPONENTS"))
+    faults, _ = vddl.check(path)
+    assert len(faults) == 1 and "line 117: a COMPONENTS statement must begin with '-', not ;" in faults[0]
+
+
+@pytest.mark.parametrize("properties", ["", "COMPONENTPIN text STRING ;\n"], ids=["empty", "one property"])
+def test_property_definitions_carry_no_count(tmp_path, properties):
+    units = "UNITS DISTANCE MICRONS 1000 ;\n"
+    path = edited(tmp_path, (units, units + f"PROPERTYDEFINITIONS\n{properties}END PROPERTYDEFINITIONS\n"))
+    assert vddl.check(path) == ([], 22)

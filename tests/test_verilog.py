@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from jorel.retarget.table import RetargetError, lookup
+from jorel.source import lookup
 from jorel.views import verilog
 
 SUPPLY_LEVELS = {"VPWR": "1", "VPB": "1", "VDDL": "1", "VGND": "0", "VNB": "0"}
@@ -224,5 +224,5 @@ def test_model_follows_table_not_name():
 ])
 def test_bad_table(change, message):
     broken = dataclasses.replace(lookup("jorel_clamp0_1"), **change)
-    with pytest.raises(RetargetError, match=message):
+    with pytest.raises(verilog.ModelError, match=message):
         verilog.text(broken)

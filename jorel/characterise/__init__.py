@@ -113,7 +113,7 @@ def points(case, found, corner, entry):
         nodes = {port: (0.0 if node == "0" else state.nodes[node]) for port, node in one.nets.items()}
         nodes.update({net: state.nodes[one.node(net)] for net in one.internal})
         devices = {device: {"vth": state.vth[(one.name, device)]} for device, _ in one.devices}
-        watts = sleep.drawn(state, case.parts)[sleep.GMINS[0]]
+        watts = sleep.figure(sleep.drawn(state, case.parts))
         listed.append({"corner": corner.name, "case": entry[0], "state": number, "seeds": state.seeds,
                        "watts": watts, "nodes": nodes, "devices": devices})
     return listed
@@ -203,7 +203,7 @@ def characterise(cells, corner_names, extracted, work, jobs=None, log=print):
         try:
             kept = sleep.stable(sleep.states(case, result), label)
             sleep.worst(kept, case.parts, label)
-            powers = [sleep.drawn(state, case.parts)[sleep.GMINS[0]] for state in kept]
+            powers = [sleep.figure(sleep.drawn(state, case.parts)) for state in kept]
         except sleep.SleepError as error:
             raise CharacteriseError(str(error)) from None
         figures.add_sleep(done[corner.name], plan, corner.name, entry[0], entry[1], powers)

@@ -47,9 +47,12 @@ def worst(values):
 
 
 def resolved(by_gmin, label):
-    """The figure at the largest gmin that a hundredfold smaller one moves by less than RESOLVED.
+    """(figure, gmin) of the first pair, from the largest gmin down, that a
+    hundredfold smaller gmin moves by less than RESOLVED.
 
-    by_gmin maps each gmin setting to the figure taken there."""
+    The figure is the one at the smaller gmin of that pair, so a figure near the
+    edge of the band moves by no more than one step of gmin when the pair that
+    resolves changes. by_gmin maps each gmin setting to the figure taken there."""
     settings = sorted(by_gmin, reverse=True)
     for gmin in settings:
         finer = [other for other in settings if abs(other / gmin - 0.01) < 1e-9]
@@ -57,7 +60,7 @@ def resolved(by_gmin, label):
             continue
         value, check = by_gmin[gmin], by_gmin[finer[0]]
         if value > 0 and abs(value - check) < RESOLVED * abs(value):
-            return value, gmin
+            return check, finer[0]
     if not any(abs(other / gmin - 0.01) < 1e-9 for gmin in settings for other in settings):
         raise FigureError(f"{label}: no two gmin settings a hundredfold apart")
     moves = ", ".join(f"{by_gmin[gmin]:.4g} W at {gmin:g}" for gmin in settings)

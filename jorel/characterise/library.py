@@ -5,9 +5,9 @@
 import time
 from pathlib import Path
 
-from ..checks.area import outline
-from ..retarget.table import lookup
+from ..source import SourceError, lookup
 from ..views import liberty, verilog
+from ..views.lef import outline
 from . import CharacteriseError, characterise
 from .plan import plan as plan_cell
 
@@ -58,7 +58,11 @@ def build(cells, corner_names, extracted, lef_folder, out, work, jobs, log=print
         typical = corner_names[0]
         for cell in cells:
             path = Path(verilog_folder) / f"{cell}.v"
-            verilog.write(lookup(cell), path, specify_delays(results[typical][cell]))
+            try:
+                table = lookup(cell)
+            except SourceError as error:
+                raise CharacteriseError(str(error)) from None
+            verilog.write(table, path, specify_delays(results[typical][cell]))
             written.append(path)
     log(f"characterised {len(cells)} cells at {len(corner_names)} corners in {time.monotonic() - start:.0f} s")
     return written, results

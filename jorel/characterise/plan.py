@@ -6,7 +6,7 @@ import itertools
 import re
 from dataclasses import dataclass
 
-from ..retarget.table import lookup
+from ..source import SourceError, lookup
 
 TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|()])")
 
@@ -128,7 +128,10 @@ class Plan:
 
 
 def plan(cell):
-    table = lookup(cell)
+    try:
+        table = lookup(cell)
+    except SourceError as error:
+        raise PlanError(str(error)) from None
     tree = parse(table.function)
     inputs = tuple(table.inputs)
     if pins_of(tree) != set(inputs):

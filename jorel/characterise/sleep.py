@@ -415,6 +415,11 @@ def resolved(power):
     return first > 0 and all(abs(power[gmin] - first) < RESOLVED * first for gmin in settings[1:])
 
 
+def figure(power):
+    """The power written for a state: the one at the smallest gmin."""
+    return power[min(power)]
+
+
 def states(case, values, gmins=GMINS):
     """The distinct points that the seeds reached, in the order first found."""
     found = []
@@ -464,7 +469,7 @@ def worst(kept, parts, label):
         power = drawn(state, parts)
         if not resolved(power):
             raise SleepError(f"{label}: the state of seeds {state.seeds} is unresolved ({_moves(power)})")
-        powers.append((power[max(power)], state))
+        powers.append((figure(power), state))
     watts, state = max(powers, key=lambda pair: (pair[0], -pair[1].seeds[0]))
     return state, watts
 
@@ -475,7 +480,7 @@ def lowest(kept, parts, label):
     if not kept:
         raise SleepError(f"{label}: no states to pick the lowest from")
     powers = [(drawn(state, parts), state) for state in kept]
-    candidates = [(power[max(power)], state) for power, state in powers if resolved(power)]
+    candidates = [(figure(power), state) for power, state in powers if resolved(power)]
     if not candidates:
         raise SleepError(f"{label}: no stable state is resolved ({'; '.join(_moves(power) for power, _ in powers)})")
     watts, least = min(candidates, key=lambda pair: (pair[0], pair[1].seeds[0]))

@@ -3,10 +3,11 @@
 # =============================================================================
 
 import argparse
-import re
 import sys
 import tomllib
 from pathlib import Path
+
+from ..views import lef
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "jorel.limits.toml"
@@ -30,21 +31,10 @@ def limits(path=LIMITS):
 
 
 def outline(lef_path, cell):
-    """(width, height) of the cell's SIZE statement."""
     try:
-        text = Path(lef_path).read_text()
-    except OSError as error:
-        raise ValueError(f"{PREFIX} cannot read {lef_path}: {error.strerror}") from None
-    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
-    if not macro:
-        raise ValueError(f"{PREFIX} {lef_path} has no MACRO {cell}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
-    if not size:
-        raise ValueError(f"{PREFIX} MACRO {cell} in {lef_path} has no SIZE")
-    try:
-        return float(size[1]), float(size[2])
-    except ValueError:
-        raise ValueError(f"{PREFIX} MACRO {cell} has an unreadable SIZE '{size[1]} BY {size[2]}'") from None
+        return lef.outline(lef_path, cell)
+    except ValueError as error:
+        raise ValueError(f"{PREFIX} {error}") from None
 
 
 def check(cell, lef_path, bounds):

@@ -299,7 +299,7 @@ def split_sections(text, path):
             ended = True
             break
         if word in SECTIONS:
-            at = next_stop(items, at, path)
+            count, at = section_header(items, at, path)
             start = at
             statements = []
             while True:
@@ -309,6 +309,9 @@ def split_sections(text, path):
                 if at == start and here == "END" and at + 1 < len(items) and items[at + 1][0] == word:
                     at += 2
                     break
+                if at == start and count is not None and here != "-":
+                    raise DefError(f"{path} line {here_line}: a {word} statement must begin with '-',"
+                                   f" not {here}")
                 if here == ";":
                     statements.append(Words(items[start:at], path))
                     start = at + 1
@@ -316,6 +319,8 @@ def split_sections(text, path):
                     raise DefError(f"{path} line {items[start][1]}: the statement has no ';'"
                                    f" before line {here_line}")
                 at += 1
+            if count is not None and len(statements) != count:
+                raise DefError(f"{path} line {line}: {word} {count} ; heads {len(statements)} statements")
             sections[word] = statements
         elif word == "BEGINEXT":
             while at < len(items) and items[at][0] != "ENDEXT":
@@ -335,6 +340,21 @@ def split_sections(text, path):
     if units is None:
         raise DefError(f"{path}: no UNITS DISTANCE MICRONS")
     return sections, units
+
+
+def section_header(items, at, path):
+    """(statement count or None, index after the header) of the section starting at items[at]."""
+    word, line, _ = items[at]
+
+    # PROPERTYDEFINITIONS is the one section whose header carries no count
+    # and no ';', and whose statements do not begin with '-'.
+    if word == "PROPERTYDEFINITIONS":
+        return None, at + 1
+    end = next_stop(items, at, path)
+    header = [item[0] for item in items[at:end]]
+    if len(header) != 3 or not header[1].isdigit():
+        raise DefError(f"{path} line {line}: unreadable {word} header, expected {word} count ;")
+    return int(header[1]), end
 
 
 def next_stop(items, at, path):

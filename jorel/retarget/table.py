@@ -35,17 +35,15 @@ SUPPLIES = ("VGND", "VPWR", "VDDL")
 # Each cell's table stands in its source module. The default gate-length
 # scale is 1.0 for every class until the GLB study decides otherwise, and
 # --glb sets it per run. Overrides give a class by device name, and widths
-# replace a class's target width in one cell. A cell may fix its row style
-# and the width that the placement search starts from, because a search over
-# every style and width costs minutes for the shifters.
+# replace a class's target width in one cell. A cell may also fix its row
+# style and the width that the placement search starts from, to reproduce a
+# given layout; the full search takes seconds, and no table does so today.
 TABLES = source.TABLES
 
 
 def lookup(cell):
     try:
-        return TABLES[cell]
-    except KeyError:
-        raise RetargetError(f"{cell}: no cell table (known: {', '.join(sorted(TABLES))})") from None
+        return source.lookup(cell)
     except source.SourceError as error:
         raise RetargetError(str(error)) from None
 

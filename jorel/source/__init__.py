@@ -80,6 +80,14 @@ def cells():
     return list(TABLES)
 
 
+def lookup(cell):
+    """The cell table of a source cell."""
+    try:
+        return TABLES[cell]
+    except KeyError:
+        raise SourceError(f"{cell}: no cell table (known: {', '.join(sorted(TABLES))})") from None
+
+
 def _module(cell):
     if cell not in MODULES:
         raise SourceError(f"{cell}: no such source cell")

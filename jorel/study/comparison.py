@@ -5,11 +5,12 @@
 import itertools
 import math
 import re
+import subprocess
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..characterise import corners as corner_table
-from ..checks.area import outline
+from ..views.lef import outline
 from ..source import TABLES
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -273,7 +274,7 @@ def areas(cells, lef, kit_path):
                 width, height = outline(kit_path, name)
                 total += width * height
         except ValueError as error:
-            raise ComparisonError(str(error).removeprefix("area: ")) from None
+            raise ComparisonError(str(error)) from None
         kit = Figure("+".join(cell.kit), value=total)
         counterpart = " + ".join(f"``{name.removeprefix(f'{KIT}__')}``" for name in cell.kit)
         rows.append((cell.name, counterpart, [ours, kit, quotient(ours, kit)]))
@@ -473,7 +474,7 @@ def paragraph(text, width=79):
     return lines + [current, ""]
 
 
-def render(tables, corners, run_label, rejections):
+def render(tables, corners, run_label, commit, rejections):
     names = [corner.name for corner in corners]
     out = [
         ".. " + "=" * 75,
@@ -490,12 +491,18 @@ def render(tables, corners, run_label, rejections):
     out += paragraph(
         "The central JOREL cells are compared here with their sky130_fd_sc_hd counterparts. Each kit cell "
         "is simulated from its own extracted netlist in the same testbench as the JOREL cell, by the same "
-        f"method. Figures are from the benches of ``signoff run signoff/{run_label.name}.toml`` (spec check) "
-        f"in {run_label}/spec, written by ``make kit-comparison``. The delay bench drives its input with a "
-        "0.1 ns slew (20% to 80%) into a 5 fF load. The sleep bench asserts ISO, takes VDDL to 0 V, enters "
-        "sleep from each history of A and keeps every stable state that it finds. Every ratio is the JOREL "
-        "figure over the kit's, and below 1 it favours JOREL. A figure that a bench did not print is given as "
-        "not resolved, with the bench's reason.")
+        "method. The delay bench drives its input with a 0.1 ns slew (20% to 80%) into a 5 fF load. The "
+        "sleep bench asserts ISO, takes VDDL to 0 V, enters sleep from each history of A and keeps every "
+        "stable state that it finds. Every ratio is the JOREL figure over the kit's, and below 1 it favours "
+        "JOREL. A figure that a bench did not print is given as not resolved, with the bench's reason.")
+
+    # The command goes in a literal block because the run's path can be of
+    # any length, and wrapping it into the paragraph could split the command.
+    out += paragraph(
+        f"The figures come from the spec check of the signoff run in {run_label}, at commit {commit}. The "
+        "command below made that run, and ``make kit-comparison`` wrote this document from its bench logs.")
+    out += ["::", "", f"   signoff run signoff/{run_label.name}.toml", ""]
+
     out += paragraph("The benches are run at the corners below.")
     out += simple_table(("corner", "process", "temperature (C)", "VPWR (V)", "VDDL (V)"), [],
                         [(corner.name, corner.process, f"{corner.temp:g}", f"{corner.vdd:.2f}",
@@ -547,6 +554,26 @@ def _label(path):
         return path
 
 
+def tree_commit(root):
+    """git's short name for the commit of the tree at root, and whether it has local changes."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True,
+                                check=True).stdout
+    except OSError as error:
+        raise ComparisonError(f"cannot run git in {root}: {error.strerror}") from None
+    except subprocess.CalledProcessError as error:
+        lines = error.stderr.strip().splitlines() or [f"git exits with {error.returncode}"]
+        raise ComparisonError(f"cannot name the commit of {root}: {lines[-1]}") from None
+    if not commit:
+        raise ComparisonError(f"git gives no commit for {root}")
+
+    # build/ is in .gitignore, so the run's own files never count as changes
+    changes = " with local changes" if status.strip() else ""
+    return f"{commit}{changes}"
+
+
 def write(run=RUN, out=OUT, cells=CELLS, corners=None, lef=LEF, kit_path=None):
     """Write the document and return its path; nothing is written on a failure."""
     if corners is None:
@@ -555,8 +582,9 @@ def write(run=RUN, out=OUT, cells=CELLS, corners=None, lef=LEF, kit_path=None):
         except corner_table.CornerError as error:
             raise ComparisonError(str(error)) from None
     bench_run = Run(run)
+    commit = tree_commit(ROOT)
     tables = collect(bench_run, [corner.name for corner in corners], cells, lef, kit_path)
-    text = render(tables, corners, _label(run), bench_run.rejections())
+    text = render(tables, corners, _label(run), commit, bench_run.rejections())
     out = Path(out)
     try:
         out.parent.mkdir(parents=True, exist_ok=True)

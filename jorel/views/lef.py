@@ -2,11 +2,15 @@
 # lef.py                     LEF abstracts of the cells and the site
 # =============================================================================
 
+import re
+from pathlib import Path
+
 import klayout.db as db
 
 from .. import template
-from ..retarget.geometry import HEIGHT
 from .files import write_text
+
+HEIGHT = round(template.CELL_HEIGHT * 1000)   # nm
 
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "supply": "INOUT"}
 USES = {"VPWR": "POWER", "VPB": "POWER", "VDDL": "POWER", "VGND": "GROUND", "VNB": "GROUND"}
@@ -114,3 +118,25 @@ def site_text():
 
 def write_site(path):
     write_text(path, site_text())
+
+
+# -----------------------------------------------------------------------------
+# Reading
+# -----------------------------------------------------------------------------
+
+def outline(lef_path, cell):
+    """(width, height) in um of the cell's SIZE statement."""
+    try:
+        text = Path(lef_path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read {lef_path}: {error.strerror}") from None
+    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text, re.M | re.S)
+    if not macro:
+        raise ValueError(f"{lef_path} has no MACRO {cell}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
+    if not size:
+        raise ValueError(f"MACRO {cell} in {lef_path} has no SIZE")
+    try:
+        return float(size[1]), float(size[2])
+    except ValueError:
+        raise ValueError(f"MACRO {cell} has an unreadable SIZE '{size[1]} BY {size[2]}'") from None

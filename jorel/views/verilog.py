@@ -4,10 +4,13 @@
 
 import re
 
-from ..retarget.table import RetargetError
 from .files import write_text
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+class ModelError(ValueError):
+    """A cell table that no Verilog model can be written from."""
 
 
 def expression(function, names=None):
@@ -20,14 +23,14 @@ def _check(cell_table):
     name = cell_table.name
     for port, supply in cell_table.domains.items():
         if port not in cell_table.inputs:
-            raise RetargetError(f"{name}: domain of {port}, which is not an input")
+            raise ModelError(f"{name}: domain of {port}, which is not an input")
         if supply not in cell_table.supplies:
-            raise RetargetError(f"{name}: input {port} is powered from {supply}, which is not a supply of the cell")
+            raise ModelError(f"{name}: input {port} is powered from {supply}, which is not a supply of the cell")
     if cell_table.isolation:
         if cell_table.isolation not in cell_table.inputs:
-            raise RetargetError(f"{name}: isolation enable {cell_table.isolation} is not an input")
+            raise ModelError(f"{name}: isolation enable {cell_table.isolation} is not an input")
         if cell_table.clamp not in ("0", "1"):
-            raise RetargetError(f"{name}: clamp value '{cell_table.clamp}' is not 0 or 1")
+            raise ModelError(f"{name}: clamp value '{cell_table.clamp}' is not 0 or 1")
 
 
 # -----------------------------------------------------------------------------

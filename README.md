@@ -273,8 +273,11 @@ results into lib/ and verilog/, where [[rebuilt]] compares them.
 | verilog/CELL.v | the model of section 3, with delays from the tt Liberty |
 
 Leakage is the power drawn from VPWR, VPB and VDDL. With VDDL on, a state is
-taken at gmin 1e-15 where a hundredfold smaller gmin moves it by less than 5%,
-else at 1e-16 against 1e-18, and an unresolved figure stops the run. The gmin
+resolved where a hundredfold smaller gmin moves it by less than 5%, from 1e-15
+to 1e-17, else from 1e-16 to 1e-18, and an unresolved figure stops the run.
+The figure written is the one at the smaller gmin of the pair that resolves,
+so a figure at the edge of the 5% band moves by no more than one step of gmin
+when a change of other cells in the session changes the pair. The gmin
 steps and solver options of the session are explained in
 jorel/characterise/deck.py, section "Solver settings".
 
@@ -292,7 +295,7 @@ case are listed below.
 | merge | seeds whose points lie within 1 mV at every node are one state, and each state is run once from here on |
 | gmin 1e-19 | a 10 s transient at gmin 1e-19 from the state, whose end is the state's point there |
 | stability | a transient with each latch node moved 10 mV toward the other rail, with steps of at most 1 ms; the state is stable when every node comes back within 1 mV, and the run stops there or fails the state after 10 s |
-| figure | every stable state must move by less than 5% between the two gmins, and the worst one is the case's figure |
+| figure | every stable state must move by less than 5% between the two gmins, and the worst one, at gmin 1e-19, is the case's figure |
 
 A cell without latch nodes has nothing to displace, and its one state counts as
 stable. The sleep view holds the worst stable state of each input state over
@@ -450,6 +453,6 @@ The repository holds the folders below.
 | benches/ | testbenches that signoff runs on the extracted cells: sleep.py, and the delay, swing and sequence decks that `make benches` writes |
 | blocks/xdom/ | the two-domain block: RTL, SDC, ORFS configuration, floorplan and power Tcl, domains, simulation and timing scripts |
 | reports/ | xdom_timing.md, written by `make block-timing` |
-| signoff/ | jorel.toml, jorel_cells.toml (written by `make benches`), the locked jorel.limits.toml and lowkit.limits.toml, and pending |
+| signoff/ | jorel.toml, jorel_cells.toml (written by `make benches`), the locked jorel.limits.toml, lowkit.limits.toml and jorel_gap.limits.toml, and pending |
 | tests/ | pytest; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
 | doc/ | design_review.rst, kit_comparison.rst |
