@@ -163,32 +163,20 @@ def test_via_just_outside_fails(tmp_path):
     assert len(faults) == 1 and f"via {VIA}" in faults[0] and "not wholly inside LOW" in faults[0]
 
 
-def test_via_with_two_rows_of_cuts(tmp_path):
-    # two rows stand 470 DBU high and met1 encloses them by 165, so the via reaches 400 DBU each way
-    inside = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 400} ) {TALL}", *declared(TALL_VIA))
+# Two rows of cuts stand 470 DBU high and met1 encloses them by 165, so the
+# tall via reaches 400 DBU each way. The shifted via's met1 reaches 240; its
+# met2 reaches 160 from the cuts, and 360 once an OFFSET moves it up by 200.
+@pytest.mark.parametrize("name, text, reach", [
+    (TALL,    TALL_VIA,                      400),
+    (SHIFTED, SHIFTED_VIA.format("0 0 0 0"),   240),
+    (SHIFTED, SHIFTED_VIA.format("0 0 0 200"), 360),
+], ids=["two rows of cuts", "zero offsets after its rule", "offset moves its top metal"])
+def test_via_is_judged_on_its_reach(tmp_path, name, text, reach):
+    inside = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - reach} ) {name}", *declared(text))
     assert vddl.check(inside)[0] == []
-    past = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 399} ) {TALL}", *declared(TALL_VIA))
+    past = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - reach + 1} ) {name}", *declared(text))
     faults, _ = vddl.check(past)
-    assert len(faults) == 1 and f"via {TALL}" in faults[0] and "16.321" in faults[0]
-
-
-def test_via_with_zero_offsets_after_its_rule(tmp_path):
-    via = SHIFTED_VIA.format("0 0 0 0")
-    inside = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 240} ) {SHIFTED}", *declared(via))
-    assert vddl.check(inside)[0] == []
-    past = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 239} ) {SHIFTED}", *declared(via))
-    faults, _ = vddl.check(past)
-    assert len(faults) == 1 and f"via {SHIFTED}" in faults[0] and "16.321" in faults[0]
-
-
-def test_via_offset_moves_its_top_metal(tmp_path):
-    # met2 reaches 160 DBU up from the cuts and 360 once moved up by 200, past met1's 240
-    via = SHIFTED_VIA.format("0 0 0 200")
-    inside = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 360} ) {SHIFTED}", *declared(via))
-    assert vddl.check(inside)[0] == []
-    past = added(tmp_path, f"NEW met1 0 + SHAPE STRIPE ( 20000 {TOP - 359} ) {SHIFTED}", *declared(via))
-    faults, _ = vddl.check(past)
-    assert len(faults) == 1 and f"via {SHIFTED}" in faults[0] and "16.321" in faults[0]
+    assert len(faults) == 1 and f"via {name}" in faults[0] and "16.321" in faults[0]
 
 
 def test_via_drawn_by_rectangles_is_judged_on_its_outline(tmp_path):
