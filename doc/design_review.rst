@@ -120,7 +120,7 @@ instead.
      - high
      - None to the rows, which stay at parity. Longer L, stacking and width
        are the levers; a cell that misses a row stays pending with its figure.
-     - the sleep_leak rows; jorel_clamp1_1 misses its row by up to 0.36% and
+     - the sleep_leak rows; jorel_clamp1_1 misses its row by up to 0.32% and
        stands in signoff/pending until the GLB study
    * - 12
      - Two gates of L 0.18 um around a shared contact need 4 sites, past the
@@ -216,8 +216,9 @@ others.
        jorel_clamp1_1 sits at leakage parity with lpflow_inputiso1p_1.
      - high
      - None yet. L and W of each class come from the GLB study.
-     - row jorel_clamp1_1_sleep_leak in signoff/pending (ratio 1.000012 to
-       1.003592); ``plan:study:glb``
+     - row jorel_clamp1_1_sleep_leak in signoff/pending (ratio 0.99995 to
+       1.00318 in the signoff run that doc/kit_comparison.rst names);
+       ``plan:study:glb``
    * - 20
      - OpenSTA binds every instance of a cell name to the first library read
        that holds it, so the counter's sky130_fd_sc_hd__dfxtp_1 would be timed

@@ -36,15 +36,15 @@ library ("jorel__ff_n40C_1v95_sleep") {
     cell ("jorel_clamp0_1") {
         area : 7.5072;
         is_isolation_cell : true;
-        /* sleep cases: a0 9.446 pW, a1 18.73 pW */
-        cell_leakage_power : 0.01872737;
+        /* sleep cases: a0 9.447 pW, a1 18.73 pW */
+        cell_leakage_power : 0.01872747;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.009446447;
+            value : 0.009446642;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.01872737;
+            value : 0.01872747;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -85,15 +85,15 @@ library ("jorel__ff_n40C_1v95_sleep") {
     cell ("jorel_clamp1_1") {
         area : 7.5072;
         is_isolation_cell : true;
-        /* sleep cases: a0 0.2798 pW, a1 9.29 pW */
-        cell_leakage_power : 0.009289631;
+        /* sleep cases: a0 0.2799 pW, a1 9.289 pW */
+        cell_leakage_power : 0.009289186;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.0002797899;
+            value : 0.000279874;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.009289631;
+            value : 0.009289186;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -137,11 +137,11 @@ library ("jorel__ff_n40C_1v95_sleep") {
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
-        /* sleep cases: from_a0 9.687 pW, from_a1 9.688 pW */
-        cell_leakage_power : 0.009687536;
+        /* sleep cases: from_a0 9.722 pW, from_a1 9.722 pW */
+        cell_leakage_power : 0.009721809;
         leakage_power () {
             when : "!A";
-            value : 0.009687536;
+            value : 0.009721809;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;
@@ -185,11 +185,11 @@ library ("jorel__ff_n40C_1v95_sleep") {
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         is_isolation_cell : true;
-        /* sleep cases: from_a0 9.687 pW, from_a1 0.5044 pW */
-        cell_leakage_power : 0.009687199;
+        /* sleep cases: from_a0 9.721 pW, from_a1 0.5045 pW */
+        cell_leakage_power : 0.009721298;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.009687199;
+            value : 0.009721298;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;

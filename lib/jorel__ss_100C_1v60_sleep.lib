@@ -37,14 +37,14 @@ library ("jorel__ss_100C_1v60_sleep") {
         area : 7.5072;
         is_isolation_cell : true;
         /* sleep cases: a0 5.174 pW, a1 6.514 pW */
-        cell_leakage_power : 0.006514;
+        cell_leakage_power : 0.006513917;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.005173808;
+            value : 0.00517384;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.006514;
+            value : 0.006513917;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -93,7 +93,7 @@ library ("jorel__ss_100C_1v60_sleep") {
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.009264368;
+            value : 0.009264448;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -138,10 +138,10 @@ library ("jorel__ss_100C_1v60_sleep") {
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         /* sleep cases: from_a0 18.02 pW, from_a1 18.02 pW */
-        cell_leakage_power : 0.01801606;
+        cell_leakage_power : 0.01801542;
         leakage_power () {
             when : "!A";
-            value : 0.01801606;
+            value : 0.01801542;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;
@@ -186,10 +186,10 @@ library ("jorel__ss_100C_1v60_sleep") {
         output_voltage_range (1.6, 1.95);
         is_isolation_cell : true;
         /* sleep cases: from_a0 16.01 pW, from_a1 16.01 pW */
-        cell_leakage_power : 0.01601053;
+        cell_leakage_power : 0.01600989;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.01601053;
+            value : 0.01600989;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;

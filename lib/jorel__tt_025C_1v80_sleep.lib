@@ -37,14 +37,14 @@ library ("jorel__tt_025C_1v80_sleep") {
         area : 7.5072;
         is_isolation_cell : true;
         /* sleep cases: a0 2.756 pW, a1 6.76 pW */
-        cell_leakage_power : 0.006760496;
+        cell_leakage_power : 0.006760336;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.002756146;
+            value : 0.002756037;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.006760496;
+            value : 0.006760336;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -86,14 +86,14 @@ library ("jorel__tt_025C_1v80_sleep") {
         area : 7.5072;
         is_isolation_cell : true;
         /* sleep cases: a0 0.3536 pW, a1 4.254 pW */
-        cell_leakage_power : 0.004254257;
+        cell_leakage_power : 0.004254248;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.0003536143;
+            value : 0.0003535916;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.004254257;
+            value : 0.004254248;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -138,10 +138,10 @@ library ("jorel__tt_025C_1v80_sleep") {
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         /* sleep cases: from_a0 2.96 pW, from_a1 2.96 pW */
-        cell_leakage_power : 0.002959668;
+        cell_leakage_power : 0.002959708;
         leakage_power () {
             when : "!A";
-            value : 0.002959668;
+            value : 0.002959708;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;
@@ -186,10 +186,10 @@ library ("jorel__tt_025C_1v80_sleep") {
         output_voltage_range (1.6, 1.95);
         is_isolation_cell : true;
         /* sleep cases: from_a0 2.952 pW, from_a1 2.952 pW */
-        cell_leakage_power : 0.00295231;
+        cell_leakage_power : 0.002952337;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.00295231;
+            value : 0.002952337;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;

@@ -11,6 +11,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import revision
 from ..characterise import corners as corner_table
 
 ROOT     = Path(__file__).resolve().parents[2]
@@ -609,16 +610,10 @@ def run_label(results):
     except ValueError:
         shown = results
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise TimingError(f"cannot name the commit of the tree: {error}") from None
-    if not commit:
-        raise TimingError("git gave no commit for the tree")
-    changes = " with local changes" if status.strip() else ""
-    return f"{shown}, at commit {commit}{changes}"
+        commit = revision.commit(ROOT)
+    except revision.RevisionError as error:
+        raise TimingError(str(error)) from None
+    return f"{shown}, at commit {commit}"
 
 
 def table(head, rows, right=()):

@@ -5,10 +5,10 @@
 import itertools
 import math
 import re
-import subprocess
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from .. import revision
 from ..characterise import corners as corner_table
 from ..views.lef import outline
 from ..source import TABLES
@@ -555,23 +555,10 @@ def _label(path):
 
 
 def tree_commit(root):
-    """git's short name for the commit of the tree at root, and whether it has local changes."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True,
-                                check=True).stdout
-    except OSError as error:
-        raise ComparisonError(f"cannot run git in {root}: {error.strerror}") from None
-    except subprocess.CalledProcessError as error:
-        lines = error.stderr.strip().splitlines() or [f"git exits with {error.returncode}"]
-        raise ComparisonError(f"cannot name the commit of {root}: {lines[-1]}") from None
-    if not commit:
-        raise ComparisonError(f"git gives no commit for {root}")
-
-    # build/ is in .gitignore, so the run's own files never count as changes
-    changes = " with local changes" if status.strip() else ""
-    return f"{commit}{changes}"
+        return revision.commit(root)
+    except revision.RevisionError as error:
+        raise ComparisonError(str(error)) from None
 
 
 def write(run=RUN, out=OUT, cells=CELLS, corners=None, lef=LEF, kit_path=None):

@@ -69,17 +69,17 @@ doc/kit_comparison.rst was written from.
 
 | cell | history | X in sleep | tt (pW) | ss (pW) | ff (pW) |
 |---|---|---|---|---|---|
-| jorel_lsbuf_lh_cmls_1 | A = 0 | 0 | 2.96 | 13.9 | 9.69 |
+| jorel_lsbuf_lh_cmls_1 | A = 0 | 0 | 2.96 | 13.9 | 9.72 |
 | jorel_lsbuf_lh_cmls_1 | A = 1 | VPWR | 0.416 | 18.0 | 0.282 |
-| jorel_lsbuf_lh_en_1 | A = 0 | 0 | 2.95 | 13.7 | 9.69 |
-| jorel_lsbuf_lh_en_1 | A = 1 | 0 | 0.337 | 16.0 | 0.504 |
+| jorel_lsbuf_lh_en_1 | A = 0 | 0 | 2.95 | 13.7 | 9.72 |
+| jorel_lsbuf_lh_en_1 | A = 1 | 0 | 0.336 | 16.0 | 0.505 |
 | kit lsbuf_lh_isowell_tap_1, lowest stable state | | | 3.79 | 34.6 | 8.44 |
 | kit lsbuf_lh_isowell_tap_1 into lpflow_inputiso0p_1, lowest | | | 10.6 | 42.8 | 27.2 |
 
 Each history but one finds both states through its seeds, so both report
 the same worst state. The exception is jorel_lsbuf_lh_en_1 from A = 1 at ff,
-whose seeds all settle in the 0.504 pW state, while the history from A = 0
-finds the 9.69 pW state there. Leakage with VDDL on rose by 2% in the states
+whose seeds all settle in the 0.505 pW state, while the history from A = 0
+finds the 9.72 pW state there. Leakage with VDDL on rose by 2% in the states
 with A = 0, from the keeper on X_N, and is unchanged with A = 1.
 
 Both shifters are 8 sites wide (20.02 um2), 0.57 (cmls) and 0.47 (en) of the
