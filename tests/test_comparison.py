@@ -4,7 +4,6 @@
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -388,33 +387,21 @@ def test_state_label():
 # Commit of the tree
 # -----------------------------------------------------------------------------
 
-def git(tree, *words):
-    return subprocess.run(["git", "-c", "user.name=jorel", "-c", "user.email=jorel@localhost", *words], cwd=tree,
-                          capture_output=True, text=True, check=True).stdout.strip()
-
-
 @pytest.fixture
-def tree(tmp_path, monkeypatch):
-    """A project tree of one commit, which git cannot leave for a repository above it."""
-    folder = tmp_path / "tree"
-    folder.mkdir()
-    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
+def tree(git_tree, monkeypatch):
+    folder = git_tree({"README.md": "JOREL\n"})
     monkeypatch.setattr(comparison, "tree_commit", tree_commit)
     monkeypatch.setattr(comparison, "ROOT", folder)
-    git(folder, "init", "-q")
-    (folder / "README.md").write_text("JOREL\n")
-    git(folder, "add", "README.md")
-    git(folder, "commit", "-q", "-m", "Start the tree")
     return folder
 
 
-def test_document_names_the_commit_of_a_clean_tree(tmp_path, tree):
+def test_document_names_the_commit_of_a_clean_tree(tmp_path, tree, git):
     text = write(run_folder(tmp_path), tmp_path / "out.rst").read_text()
     assert f"at commit {git(tree, 'rev-parse', '--short', 'HEAD')}. The" in " ".join(text.split())
     assert "local changes" not in text
 
 
-def test_document_says_when_the_tree_has_local_changes(tmp_path, tree):
+def test_document_says_when_the_tree_has_local_changes(tmp_path, tree, git):
     (tree / "README.md").write_text("JOREL cells\n")
     text = write(run_folder(tmp_path), tmp_path / "out.rst").read_text()
     assert f"at commit {git(tree, 'rev-parse', '--short', 'HEAD')} with local changes." in " ".join(text.split())
@@ -430,7 +417,7 @@ UNREAD = {
 
 
 @pytest.mark.parametrize("case", UNREAD)
-def test_commit_that_cannot_be_read_fails(tmp_path, tree, monkeypatch, case):
+def test_commit_that_cannot_be_read_fails(tmp_path, tree, git, monkeypatch, case):
     if case == "not a repository":
         shutil.rmtree(tree / ".git")
     elif case == "no commit":

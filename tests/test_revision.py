@@ -2,33 +2,17 @@
 # test_revision.py           Commit of the tree for generated documents
 # =============================================================================
 
-import subprocess
-
 import pytest
 
 from jorel import revision
 
 
-def git(tree, *words):
-    return subprocess.run(["git", "-c", "user.name=jorel", "-c", "user.email=jorel@localhost", *words], cwd=tree,
-                          capture_output=True, text=True, check=True).stdout.strip()
-
-
 @pytest.fixture
-def tree(tmp_path, monkeypatch):
-    folder = tmp_path / "tree"
-    (folder / "doc").mkdir(parents=True)
-    (folder / "jorel").mkdir()
-    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
-    git(folder, "init", "-q")
-    for path in ("doc/kit_comparison.rst", "jorel/cells.py"):
-        (folder / path).write_text("first\n")
-    git(folder, "add", ".")
-    git(folder, "commit", "-q", "-m", "Start the tree")
-    return folder
+def tree(git_tree):
+    return git_tree({"doc/kit_comparison.rst": "first\n", "jorel/cells.py": "first\n"})
 
 
-def test_clean_tree_is_named_by_its_commit(tree):
+def test_clean_tree_is_named_by_its_commit(tree, git):
     assert revision.commit(tree) == git(tree, "rev-parse", "--short", "HEAD")
 
 
@@ -40,7 +24,7 @@ def test_changed_document_is_no_local_change(tree):
 
 
 @pytest.mark.parametrize("change", ["edited", "added", "renamed"])
-def test_change_outside_the_documents_is_named(tree, change):
+def test_change_outside_the_documents_is_named(tree, git, change):
     if change == "edited":
         (tree / "jorel" / "cells.py").write_text("second\n")
     elif change == "added":
