@@ -5,7 +5,7 @@
 import time
 from pathlib import Path
 
-from ..source import SourceError, lookup
+from ..source import lookup
 from ..views import liberty, verilog
 from ..views.lef import outline
 from . import CharacteriseError, characterise
@@ -58,11 +58,7 @@ def build(cells, corner_names, extracted, lef_folder, out, work, jobs, log=print
         typical = corner_names[0]
         for cell in cells:
             path = Path(verilog_folder) / f"{cell}.v"
-            try:
-                table = lookup(cell)
-            except SourceError as error:
-                raise CharacteriseError(str(error)) from None
-            verilog.write(table, path, specify_delays(results[typical][cell]))
+            verilog.write(lookup(cell), path, specify_delays(results[typical][cell]))
             written.append(path)
     log(f"characterised {len(cells)} cells at {len(corner_names)} corners in {time.monotonic() - start:.0f} s")
     return written, results

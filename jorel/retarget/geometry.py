@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 from .. import template
 from . import rules
 
-HEIGHT = 5440
-MIDDLE = 2720
+HEIGHT = round(template.CELL_HEIGHT * 1000)
+MIDDLE = HEIGHT // 2
 
 
 def nm(value):
