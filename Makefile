@@ -24,7 +24,7 @@ export FLOW_HOME ?= /opt/orfs/flow
 # run a step and print its elapsed time, keeping its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup cells bench-retarget views sources tables extract characterise lib bench-decks benches test test-built rails check-rails check-access area \
+.PHONY: all setup cells bench-retarget views sources tables extract characterise lib glb glb-doc glb-classes bench-decks benches test test-built rails check-rails check-access area \
         block-gds block-synth block-pdn block check-crossings check-vddl sim-xdom block-timing \
         check-sleep-nodes signoff check kit-comparison clean
 
@@ -84,6 +84,21 @@ characterise: extract
 
 lib: characterise
 	@mkdir -p lib verilog && cp $(BUILD)/lib/*.lib lib/ && cp $(BUILD)/verilog/*.v verilog/
+
+# Gate-length study: every core cell at settings 1.0, 1.2 and 1.4, each
+# variant retargeted and extracted in its own run folder under build/glb;
+# [[rebuilt]] compares the committed table with the one made here.
+glb: extract
+	@$(call timed,glb,$(JOREL) glb --source $(SOURCE) --out $(BUILD)/glb/glb_study.rst)
+
+glb-doc: glb
+	@cp $(BUILD)/glb/glb_study.rst doc/
+
+# Class settings of the central cells: a device sweep across the model
+# bins, then one-class variants of each cell. About half an hour on 8
+# cores, so make check leaves it out; its table is committed.
+glb-classes: extract
+	@$(call timed,glb-classes,env PYTHONPATH=$(CURDIR) $(PYTHON) -m jorel.study.class_sweep --out doc/glb_classes.rst)
 
 # Decks of the delay, swing and sequence benches and the cell entries of the
 # sign-off configuration, generated from the cell tables; [[rebuilt]]

@@ -29,6 +29,9 @@ def main(argv=None):
     if argv[:1] == ["check-sleep-nodes"]:
         from .checks import sleep_nodes as sleep_nodes_check
         return sleep_nodes_check.main(argv[1:])
+    if argv[:1] == ["glb"]:
+        from .study import glb
+        return glb.main(argv[1:])
     if argv[:1] == ["block-timing"]:
         from .block import timing as block_timing
         return block_timing.main(argv[1:])
@@ -38,7 +41,8 @@ def main(argv=None):
 
     one = commands.add_parser("retarget", help="rebuild one cell as a double-height cell")
     one.add_argument("cell")
-    one.add_argument("--glb", default="", help="gate-length scale per class, CLASS=SCALE,...")
+    one.add_argument("--glb", default="", help="gate-length scale per class, CLASS=SCALE or CLASS.BAND=SCALE,...")
+    one.add_argument("--widths", default="", help="width per class and band, CLASS.BAND=W,... (um)")
     one.add_argument("--source", default=None, choices=("pdkmaster", "fallback"),
                      help="source path (default: pdkmaster, falling back to the source table)")
     one.add_argument("--out", default=None, help="folder for the views (default: the repository's)")
@@ -60,6 +64,7 @@ def main(argv=None):
     commands.add_parser("check-crossings", help="domain crossings through their cells (NETLIST)")
     commands.add_parser("check-sleep-nodes", help="nodes held at the sleep points (--points DIR NETLIST ...)")
     commands.add_parser("block-timing", help="timing report of the routed xdom block at tt and ss")
+    commands.add_parser("glb", help="gate-length biasing study of the core cells (CELL ...)")
 
     measured = commands.add_parser("characterise", help="Liberty of the extracted cells at every corner")
     measured.add_argument("cells", nargs="*", help="cells (default: every cell with a table)")
@@ -99,7 +104,7 @@ def _retarget(args):
         print(f"jorel retarget: {message}", file=sys.stderr)
 
     try:
-        result, where, _ = retarget(args.cell, args.glb, args.source, args.out, log)
+        result, where, _ = retarget(args.cell, args.glb, args.source, args.out, log, args.widths)
     except (RetargetError, MagicError, ValueError) as error:
         log(error)
         return 1

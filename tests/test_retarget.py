@@ -81,6 +81,8 @@ def test_glb_lengthens_only_its_class_in_the_views():
     ("pull-up=0.5", "below 1.0"),
     ("pull-up=abc", "not a number"),
     ("pull-up", "not CLASS=SCALE"),
+    ("pull-up.q=1.2", "names no band"),
+    ("output.p=0.99", "below 1.0"),
 ])
 def test_bad_glb(capsys, seeded, glb, words):
     before = snapshot(seeded)
@@ -88,6 +90,45 @@ def test_bad_glb(capsys, seeded, glb, words):
     assert code != 0
     assert len(err.strip().splitlines()) == 1 and words in err
     assert snapshot(seeded) == before
+
+
+@pytest.mark.parametrize("widths, words", [
+    ("output=1.0", "names no band"),
+    ("output.n=0.41", "under 0.42 um"),
+    ("output.n=wide", "not a number"),
+    ("nokit.n=1.0", "unknown class 'nokit'"),
+    ("output.n", "not CLASS.BAND=W"),
+])
+def test_bad_widths(capsys, seeded, widths, words):
+    before = snapshot(seeded)
+    code, out, err = run(capsys, CELL, "--widths", widths, "--out", str(seeded))
+    assert code != 0
+    assert len(err.strip().splitlines()) == 1 and words in err
+    assert snapshot(seeded) == before
+
+
+def test_band_scale_and_width_set_one_band():
+    rows = source.device_table("jorel_clamp1_1")
+    cell = table.lookup("jorel_clamp1_1")
+    devices, scales = build.devices_of(cell, rows, classes.parse_glb("output=1.2,output.p=1.4"),
+                                       classes.parse_widths("output.n=0.84"))
+    output = {device.band: device for device in devices if device.cls == "output"}
+    drawn = {band: sum(device.w for device in devices if device.cls == "output" and device.band == band)
+             for band in "np"}
+    assert (output["n"].l, output["p"].l) == (0.18, 0.21)
+    assert drawn == {"n": 0.84, "p": 1.0}
+    assert scales["output.n"] == 1.2 and scales["output.p"] == 1.4
+    assert all(device.l == 0.15 for device in devices if device.cls != "output")
+
+
+def test_class_given_whole_replaces_the_tables_band_scale(monkeypatch):
+    from dataclasses import replace
+    cell = replace(table.lookup("jorel_clamp1_1"), glb={"output.p": 1.4})
+    rows = source.device_table("jorel_clamp1_1")
+    devices, _ = build.devices_of(cell, rows, {})
+    assert {device.band: device.l for device in devices if device.cls == "output"} == {"n": 0.15, "p": 0.21}
+    devices, _ = build.devices_of(cell, rows, classes.parse_glb("output=1.2"))
+    assert {device.band: device.l for device in devices if device.cls == "output"} == {"n": 0.18, "p": 0.18}
 
 
 def test_scale_of_exactly_one_is_taken(capsys, tmp_path):

@@ -82,6 +82,11 @@ class Figures:
 
 def figures(ours, chains, values, vdd):
     """The bench's lines from the raw values of every case."""
+    return compute(ours, chains, values, vdd).lines
+
+
+def compute(ours, chains, values, vdd):
+    """Every figure of the bench, or the reason it has none."""
     found = Figures()
     for name, own in ours.items():
         plan = plan_cell(name)
@@ -125,7 +130,7 @@ def figures(ours, chains, values, vdd):
             found.add(f"{name}_latch_mv", lambda: 1e3 * max(
                 min(abs(state.nodes[node]), abs(vdd - state.nodes[node]))
                 for case, states in mine.values() for state in states for node in case.latch))
-    return found.lines
+    return found
 
 
 def run(environment, workers=None):

@@ -364,7 +364,7 @@ class _Control:
 # Run
 # -----------------------------------------------------------------------------
 
-def run(case, header, folder, spice_init, ngspice="ngspice"):
+def run(case, header, folder, spice_init, ngspice="ngspice", timeout=TIMEOUT_S):
     """Run one case in folder, one thread, and return its raw values."""
     folder = Path(folder)
     if folder.exists():
@@ -376,7 +376,7 @@ def run(case, header, folder, spice_init, ngspice="ngspice"):
         (folder / ".spiceinit").write_text(spice_init)
     results = folder / RESULTS
     try:
-        runner.batch(folder, "sleep.sp", case.name, TIMEOUT_S, ngspice)
+        runner.batch(folder, "sleep.sp", case.name, timeout, ngspice)
         if not results.is_file():
             raise runner.NgspiceError(f"ngspice wrote no {results}")
         return runner.read_results(results.read_text(), expected, f"case {case.name}")

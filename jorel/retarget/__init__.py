@@ -86,18 +86,19 @@ def _failure(cell, error):
 # Views
 # -----------------------------------------------------------------------------
 
-def retarget(cell, glb_text="", path=None, out=None, log=None):
+def retarget(cell, glb_text="", path=None, out=None, log=None, widths_text=""):
     """Every view of one cell and the source it came from; nothing is written unless all steps pass."""
     cell_table = lookup(cell)
     scales = classes.parse_glb(glb_text)
+    widths = classes.parse_widths(widths_text)
     clock = time.perf_counter()
     source = read_source(cell, path, log)
     source_time = time.perf_counter() - clock
     rows, path_used, reason = source
-    result = build.retarget(cell_table, rows, scales)
+    result = build.retarget(cell_table, rows, scales, widths)
     result.search.source = source_time
     clock = time.perf_counter()
-    circuit = _circuit(cell_table, rows, scales)
+    circuit = _circuit(cell_table, rows, scales, widths)
     where = folders(out)
 
     # every view is made in a scratch folder first, so a failure leaves the old ones
@@ -119,7 +120,7 @@ def retarget(cell, glb_text="", path=None, out=None, log=None):
     return result, where, source
 
 
-def _circuit(cell_table, rows, scales):
+def _circuit(cell_table, rows, scales, widths):
     classified = classes.classify(cell_table, rows)
-    sized, _ = classes.retarget_sizes(cell_table, classified, scales)
+    sized, _ = classes.retarget_sizes(cell_table, classified, scales, widths)
     return sized

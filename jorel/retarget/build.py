@@ -25,18 +25,18 @@ class Result:
     search:   object = None
 
 
-def devices_of(cell_table, rows, glb):
+def devices_of(cell_table, rows, glb, widths=None):
     """Class map, gate-length bias and fold of the source device table."""
     if not rows:
         raise RetargetError(f"{cell_table.name}: the source device table is empty")
     classified = classes.classify(cell_table, rows)
-    sized, scales = classes.retarget_sizes(cell_table, classified, glb)
+    sized, scales = classes.retarget_sizes(cell_table, classified, glb, widths)
     return classes.fold(sized, rules.BAND_HEIGHT), scales
 
 
-def retarget(cell_table, rows, glb=None):
+def retarget(cell_table, rows, glb=None, widths=None):
     clock = time.perf_counter()
-    devices, scales = devices_of(cell_table, rows, glb or {})
+    devices, scales = devices_of(cell_table, rows, glb or {}, widths)
     ports = set(cell_table.ports)
     search = Search()
 

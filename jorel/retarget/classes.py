@@ -69,26 +69,68 @@ def stages(rows):
 # Class map
 # -----------------------------------------------------------------------------
 
-def parse_glb(text):
-    """--glb CLASS=SCALE,... into {class: scale}."""
-    scales = {}
-    if not text:
-        return scales
+BANDS = ("n", "p")
+
+
+def _key(name, option):
+    """A class, or a class and band as CLASS.BAND."""
+    cls, dot, band = name.partition(".")
+    if cls not in CLASSES:
+        raise RetargetError(f"{option}: unknown class '{cls}' (classes: {', '.join(CLASSES)})")
+    if dot and band not in BANDS:
+        raise RetargetError(f"{option}: '{name}' names no band (n or p)")
+    return name
+
+
+def _pairs(text, option, form):
     for part in text.split(","):
         name, equals, value = part.partition("=")
         name = name.strip()
         if not equals or not name:
-            raise RetargetError(f"--glb: '{part}' is not CLASS=SCALE")
-        if name not in CLASSES:
-            raise RetargetError(f"--glb: unknown class '{name}' (classes: {', '.join(CLASSES)})")
+            raise RetargetError(f"{option}: '{part}' is not {form}")
+        name = _key(name, option)
         try:
-            scale = float(value)
+            number = float(value)
         except ValueError:
-            raise RetargetError(f"--glb: scale '{value}' of {name} is not a number") from None
-        if not math.isfinite(scale) or scale < 1.0:
+            raise RetargetError(f"{option}: '{value}' of {name} is not a number") from None
+        if not math.isfinite(number):
+            raise RetargetError(f"{option}: '{value}' of {name} is not a number")
+        yield name, value, number
+
+
+def parse_glb(text):
+    """--glb CLASS=SCALE,... into {class: scale}; CLASS.BAND scales one band."""
+    scales = {}
+    if not text:
+        return scales
+    for name, value, scale in _pairs(text, "--glb", "CLASS=SCALE"):
+        if scale < 1.0:
             raise RetargetError(f"--glb: scale {value} of {name} is below 1.0")
         scales[name] = scale
     return scales
+
+
+def parse_widths(text):
+    """--widths CLASS.BAND=W,... into {class: {band: W}}."""
+    widths = {}
+    if not text:
+        return widths
+    for name, value, width in _pairs(text, "--widths", "CLASS.BAND=W"):
+        cls, _, band = name.partition(".")
+        if not band:
+            raise RetargetError(f"--widths: '{name}' names no band (CLASS.n or CLASS.p)")
+        if width < MIN_FINGER - 1e-9:
+            raise RetargetError(f"--widths: W {value} um of {name} is under {MIN_FINGER} um, which no model bin holds")
+        widths.setdefault(cls, {})[band] = width
+    return widths
+
+
+def merged(table, given):
+    """The cell table's entries with the given ones on top; a class given whole
+    replaces the table's entries for each of its bands."""
+    chosen = {key: value for key, value in table.items() if key.partition(".")[0] not in given}
+    chosen.update(given)
+    return chosen
 
 
 def classify(cell_table, rows):
@@ -116,21 +158,31 @@ def classify(cell_table, rows):
     return devices
 
 
-def retarget_sizes(cell_table, devices, scales):
-    """Map model, width and length of every device by its class."""
-    chosen = dict(cell_table.glb)
-    chosen.update(scales)
-    mapped = []
+def retarget_sizes(cell_table, devices, scales, widths=None):
+    """Map model, width and length of every device by its class and band.
+
+    Returns the devices and the scale of each class and of each class and band."""
+    for key in list(cell_table.glb) + list(cell_table.widths):
+        _key(key, f"{cell_table.name}'s table")
+    chosen = merged(cell_table.glb, scales)
+    sizes = {cls: dict(bands) for cls, bands in cell_table.widths.items()}
+    for cls, bands in (widths or {}).items():
+        sizes.setdefault(cls, dict(CLASS_WIDTHS[cls])).update(bands)
+    mapped, used = [], {}
     for device in devices:
         if device.model not in MODEL_MAP:
             raise RetargetError(f"{device.name}: model {device.model} has no target model")
-        widths = cell_table.widths.get(device.cls, CLASS_WIDTHS[device.cls])
-        if device.band not in widths:
+        band_widths = sizes.get(device.cls, CLASS_WIDTHS[device.cls])
+        if device.band not in band_widths:
             raise RetargetError(f"{device.name}: class {device.cls} has no {device.band}-band width")
-        width = widths[device.band] * (cell_table.drive if device.cls == "output" else 1)
-        length = snap(device.l * chosen.get(device.cls, 1.0))
+        width = band_widths[device.band] * (cell_table.drive if device.cls == "output" else 1)
+        scale = chosen.get(f"{device.cls}.{device.band}", chosen.get(device.cls, 1.0))
+        used[f"{device.cls}.{device.band}"] = scale
+        length = snap(device.l * scale)
         mapped.append(replace(device, model=MODEL_MAP[device.model], w=snap(width), l=max(length, L_MIN)))
-    return mapped, {cls: chosen.get(cls, 1.0) for cls in CLASSES}
+    found = {cls: chosen.get(cls, 1.0) for cls in CLASSES}
+    found.update(used)
+    return mapped, found
 
 
 # -----------------------------------------------------------------------------

@@ -33,6 +33,7 @@ class CellTable:
     widths:     dict = field(default_factory=dict)
     overrides:  dict = field(default_factory=dict)
     latch:      tuple = ()
+    study:      str = ""
 
     @property
     def ports(self):

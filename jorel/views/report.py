@@ -23,7 +23,9 @@ def data(cell_table, path_used, reason, source_rows, circuit, result):
         })
     classes = {}
     for device in circuit:
-        entry = classes.setdefault(device.cls, {"scale": result.scales.get(device.cls, 1.0), "l": device.l, "w": {}})
+        entry = classes.setdefault(device.cls, {"scale": {}, "l": {}, "w": {}})
+        entry["scale"][device.band] = result.scales.get(f"{device.cls}.{device.band}", 1.0)
+        entry["l"][device.band] = device.l
         entry["w"][device.band] = device.w
     width = result.drawing.width / 1000
     return {

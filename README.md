@@ -119,7 +119,7 @@ fails where a library cell is not used (section 5).
 
 ## 3. Retargeter
 
-`python -m jorel retarget CELL [--glb CLASS=SCALE,...] [--source pdkmaster|fallback] [--out DIR] [--times FILE]`
+`python -m jorel retarget CELL [--glb CLASS=SCALE,...] [--widths CLASS.BAND=W,...] [--source pdkmaster|fallback] [--out DIR] [--times FILE]`
 writes the GDS, the .mag (saved by Magic from the GDS through
 scripts/gds2mag.tcl), the LEF, the CDL written from the retargeted circuit
 and a JSON report. `--times` also writes the time of each step and the
