@@ -189,7 +189,7 @@ block-timing:
 block-checks: block sim-xdom block-timing
 	@$(call timed,check-vddl,$(JOREL) check-vddl $(BLOCK)/xdom_pdn.def && $(JOREL) check-vddl $(XDOM)/6_final.def)
 
-signoff: cells sources bench-decks characterise block
+signoff: cells sources bench-decks characterise block glb
 	@$(call timed,signoff run,$(SIGNOFF) run signoff/jorel.toml)
 
 check: test rails area test-built check-sleep-nodes block-checks signoff

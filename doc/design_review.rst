@@ -102,10 +102,13 @@ instead.
      - Longer L raises leakage in some model bins, and a bin check on L finds
        nothing because L bins have no gap.
      - medium
-     - The fold step checks finger width. Every class keeps scale 1.0 until
-       the study decides each class at all three corners.
-     - ``test_finger_under_the_narrowest_bin`` and ``test_bad_glb``;
-       ``plan:study:glb``
+     - The fold step checks finger width. Each class keeps the source's
+       length unless the class study finds a length that lowers the cell's
+       leakage at its worst corner and raises it at no corner.
+     - ``test_finger_under_the_narrowest_bin``, ``test_bad_glb`` and
+       ``test_bad_widths``; the device sweep and the class study of
+       ``make glb-classes`` (doc/glb_classes.rst), where nfet_01v8 at W
+       0.65 um leaks 6.55 pW at ss with L 0.15 um and 8.17 pW with 0.21 um
    * - 10
      - A source edit with a failed c4m install falls back to an old table and
        rebuilds the old cell unnoticed.
@@ -120,8 +123,10 @@ instead.
      - high
      - None to the rows, which stay at parity. Longer L, stacking and width
        are the levers; a cell that misses a row stays pending with its figure.
-     - the sleep_leak rows; jorel_clamp1_1 misses its row by up to 0.32% and
-       stands in signoff/pending until the GLB study
+     - the sleep_leak rows; with the pull-up pfets at L 0.17 um,
+       jorel_clamp1_1 is 0.9941 of the kit at ss in the class study
+       (doc/glb_classes.rst), where the 0.65 um output nfet leaks least at
+       L 0.15 um and no longer L fits 3 sites
    * - 12
      - Two gates of L 0.18 um around a shared contact need 4 sites, past the
        9.39 um2 row of jorel_clamp0_1.
@@ -129,7 +134,9 @@ instead.
      - None to the row. Long L goes only to devices of the sleep path, and a
        fourth site shows as an unmet area row.
      - ``test_long_pull_ups_need_a_fourth_site`` (pull-ups at scale 1.2 make
-       jorel_clamp1_1 4 sites wide); jorel check-area; ``plan:study:glb``
+       jorel_clamp1_1 4 sites wide); jorel check-area; the class study, which
+       builds every variant and simulates none that breaks its area row
+       (doc/glb_classes.rst lists them by their width in sites)
 
 2. Second reading
 =================
@@ -174,8 +181,8 @@ for the low-domain library and stands as a row of signoff/pending.
 
 The review gained findings 15 to 37 after the first two readings. The ones
 below concern parts that are now built: the central four cells, their
-characterisation, the retargeter, the xdom block, the cell lists, the view
-folders and the resolution rule of the leakage figures. Section 4 lists the
+characterisation, the retargeter, the gate-length study, the xdom block, the
+cell lists, the view folders and the resolution rule of the leakage figures. Section 4 lists the
 others.
 
 .. list-table::
@@ -208,17 +215,55 @@ others.
      - Every leakage figure is the total drawn from VPWR, VPB and VDDL, and it
        stands only where a hundredfold smaller gmin moves it by less than 5%.
        The characteriser takes a figure at gmin 1e-15, else at 1e-16 against
-       1e-18, and fails an unresolved one.
+       1e-18, and fails an unresolved one. It reaches 1e-18 by a transient from
+       the point at 1e-17, because an operating point there moved a node held
+       by leakage alone with the other cells of the session.
      - ``test_resolved_*`` and ``test_vddl_current_counts_at_its_level`` in
-       tests/test_characterise.py; the benches print no unresolved figure
+       tests/test_characterise.py, and
+       ``test_the_last_gmin_is_reached_by_a_transient_from_the_point_above``;
+       the benches print no unresolved figure;
+       ``test_clamp1_sleep_leakage_against_a_plain_operating_point`` in
+       tests/test_glb.py, where VPB draws about 95% of jorel_clamp1_1's worst
+       state at tt, and the device sweep's test against a plain operating
+       point of an off pfet at ff, whose body current is about 10^5 times
+       its source current
    * - 16
      - The clamps as first drawn are the kit's circuits at the kit's sizes, so
        jorel_clamp1_1 sits at leakage parity with lpflow_inputiso1p_1.
      - high
-     - None yet. L and W of each class come from the GLB study.
-     - row jorel_clamp1_1_sleep_leak in signoff/pending (ratio 0.99995 to
-       1.00318 in the signoff run that doc/kit_comparison.rst names);
-       ``plan:study:glb``
+     - The length and width of each class come from measurement. ``make
+       glb-classes`` sweeps single devices across the model bins, then
+       retargets, extracts and measures variants that change one class at a
+       time, and the cell tables take the chosen lengths. jorel_clamp1_1 keeps
+       its 3 sites, so only its pull-up pfets could be lengthened (0.17 um).
+       jorel_clamp0_1 keeps the source's lengths, although the study chose
+       0.17 um for its output pfet and 0.18 um for its pull-ups, because with
+       the longer output pfet the node between its NOR2 pfets has two
+       operating points with VDDL on at ff (87.2 fW and 2.05 pW), and the
+       characteriser rejects that state as unresolved.
+     - the class study at a2ac15f (doc/glb_classes.rst): jorel_clamp1_1 at
+       0.8665, 0.9941 and 0.8889 of the kit at tt, ss and ff, and
+       jorel_clamp0_1 at 0.6551, 0.6977 and 0.6726 with the changes that it
+       does not take; rows jorel_clamp0_1_sleep_leak and
+       jorel_clamp1_1_sleep_leak of the signoff run that
+       doc/kit_comparison.rst names; ``test_glb_classes.py``
+   * - 18
+     - Twelve variants at one L scale on every class change no class on its
+       own and no width, yet each class's default was to be drawn from them.
+       Width is the larger lever on GIDL at ff: an off hvt pfet falls from
+       5.08 to 0.21 pA as L goes from 0.15 to 0.21 um at W 1.0 um, but only
+       from 4.77 to 3.80 pA at W 0.42 um.
+     - high
+     - A device-level sweep across the model bins narrows each class, and
+       variants that change one class at a time decide it from extraction.
+       ``make glb`` keeps the three settings on every core cell.
+     - ``make glb-classes`` (doc/glb_classes.rst), whose device sweep puts an
+       off pfet_01v8_hvt at W 1.0 um and ff at 9.44 pW with L 0.15 um and
+       0.77 pW with 0.21 um, and whose class variants gave the output pfet of
+       jorel_lsbuf_lh_cmls_1 L 0.21 um (9.72 to 1.05 pW at ff); ``make glb``
+       in CI, whose table [[rebuilt]] compares (doc/glb_study.rst);
+       tests/test_glb.py, tests/test_glb_classes.py and
+       tests/test_glb_devices.py
    * - 20
      - OpenSTA binds every instance of a cell name to the first library read
        that holds it, so the counter's sky130_fd_sc_hd__dfxtp_1 would be timed
@@ -368,7 +413,7 @@ others.
 4. Findings on parts not built yet
 ==================================
 
-Findings 18, 19 and 29 to 37 came from later readings of the plan, a second
+Findings 19 and 29 to 37 came from later readings of the plan, a second
 simulation and a hand calculation. Each concerns a part that is not built
 yet, so each is covered for now by the row of signoff/pending that stands for
 that part. The row goes when the part is built, and the finding then names the
@@ -383,17 +428,6 @@ test or run that covers it.
      - severity
      - fix, or reason for none
      - covered by
-   * - 18
-     - Twelve variants at one L scale on every class change no class on its
-       own and no width, yet each class's default was to be drawn from them.
-       Width is the larger lever on GIDL at ff: an off hvt pfet falls from
-       5.08 to 0.21 pA as L goes from 0.15 to 0.21 um at W 1.0 um, but only
-       from 4.77 to 3.80 pA at W 0.42 um.
-     - high
-     - A device-level sweep across the model bins narrows each class, and
-       variants that change one class at a time decide it from extraction.
-       ``make glb`` keeps the three settings on every core cell.
-     - ``plan:study:glb``
    * - 19
      - Setup and hold of one flip-flop, ten more gate arcs, twelve GLB
        variants and a lowkit sign-off run with no budget line came to about
@@ -402,8 +436,8 @@ test or run that covers it.
      - Budget lines from measured unit costs, lowkit only for the cells that
        the synthesised low domain uses, a 6-step bisection, the GLB's 1.0
        setting taken from the default build, and a stated order of cuts.
-     - ``plan:lib:lowkit`` and ``plan:study:glb``, whose stages print their
-       times in .ci/run when they are built
+     - ``plan:lib:lowkit``, whose stage prints its time in .ci/run when it
+       is built; the glb stage of .ci/run for the GLB study
    * - 29
      - A plain cross-coupled shifter with its VDDL-fed input pfet (3 x 1.0 um)
        in the VPWR n-well, entering sleep from A = 1, keeps the inverter output

@@ -15,7 +15,7 @@ MACRO jorel_clamp1_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.945 1.105 1.275 1.275 ;
+        RECT 0.935 1.105 1.265 1.275 ;
     END
   END A
   PIN ISO
@@ -23,7 +23,7 @@ MACRO jorel_clamp1_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.105 1.105 0.435 1.275 ;
+        RECT 0.095 1.105 0.425 1.275 ;
     END
   END ISO
   PIN VGND
@@ -77,14 +77,12 @@ MACRO jorel_clamp1_1
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 1.380 0.085 ;
-      RECT 0.185 0.085 0.355 0.610 ;
-      RECT 1.025 0.085 1.195 0.610 ;
-      RECT 0.605 0.300 0.775 2.090 ;
-      RECT 0.605 2.090 1.195 2.250 ;
-      RECT 0.185 2.110 0.355 2.635 ;
-      RECT 0.605 2.250 1.205 2.260 ;
-      RECT 1.025 2.260 1.205 2.420 ;
-      RECT 1.035 2.420 1.205 4.195 ;
+      RECT 0.175 0.085 0.345 0.610 ;
+      RECT 1.015 0.085 1.185 0.610 ;
+      RECT 0.595 0.300 0.765 2.090 ;
+      RECT 0.595 2.090 1.205 2.260 ;
+      RECT 0.175 2.110 0.345 2.635 ;
+      RECT 1.035 2.260 1.205 4.195 ;
       RECT 0.000 2.635 0.865 2.805 ;
       RECT 0.695 2.805 0.865 3.960 ;
       RECT 0.615 4.195 1.205 4.365 ;

@@ -7,7 +7,7 @@ MACRO jorel_lsbuf_lh_en_1
   CLASS CORE ;
   FOREIGN jorel_lsbuf_lh_en_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.680 BY 5.440 ;
+  SIZE 4.140 BY 5.440 ;
   SYMMETRY X Y ;
   SITE jorel_dbl ;
   PIN A
@@ -15,9 +15,11 @@ MACRO jorel_lsbuf_lh_en_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.905 1.080 1.495 1.250 ;
-        RECT 1.495 1.080 1.825 1.275 ;
-        RECT 0.905 1.250 1.235 1.275 ;
+        RECT 0.525 1.080 0.855 1.275 ;
+        RECT 0.285 1.105 0.525 1.275 ;
+        RECT 0.285 1.275 0.455 4.165 ;
+        RECT 0.285 4.165 0.525 4.335 ;
+        RECT 0.525 4.165 0.855 4.360 ;
     END
   END A
   PIN ISO
@@ -25,7 +27,7 @@ MACRO jorel_lsbuf_lh_en_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.265 4.165 2.615 4.360 ;
+        RECT 2.245 4.165 2.615 4.360 ;
     END
   END ISO
   PIN VDDL
@@ -42,11 +44,11 @@ MACRO jorel_lsbuf_lh_en_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.680 0.240 ;
+        RECT 0.000 -0.240 4.140 0.240 ;
     END
     PORT
       LAYER met1 ;
-        RECT 0.000 5.200 3.680 5.680 ;
+        RECT 0.000 5.200 4.140 5.680 ;
     END
   END VGND
   PIN VNB
@@ -54,8 +56,8 @@ MACRO jorel_lsbuf_lh_en_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 3.680 1.000 ;
-        RECT 0.000 4.440 3.680 5.440 ;
+        RECT 0.000 0.000 4.140 1.000 ;
+        RECT 0.000 4.440 4.140 5.440 ;
     END
   END VNB
   PIN VPB
@@ -63,7 +65,7 @@ MACRO jorel_lsbuf_lh_en_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.305 3.870 4.135 ;
+        RECT -0.190 1.305 4.330 4.135 ;
     END
   END VPB
   PIN VPWR
@@ -72,7 +74,7 @@ MACRO jorel_lsbuf_lh_en_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.480 3.680 2.960 ;
+        RECT 0.000 2.480 4.140 2.960 ;
     END
   END VPWR
   PIN X
@@ -80,72 +82,75 @@ MACRO jorel_lsbuf_lh_en_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.265 3.140 3.435 3.825 ;
-        RECT 3.265 3.825 3.535 4.025 ;
-        RECT 2.805 4.695 3.095 4.865 ;
-        RECT 2.805 4.865 2.975 5.025 ;
+        RECT 3.345 3.140 3.515 3.640 ;
+        RECT 3.345 3.640 3.535 4.025 ;
+        RECT 2.785 4.695 3.075 4.865 ;
+        RECT 2.785 4.865 2.955 5.025 ;
       LAYER met1 ;
-        RECT 3.205 3.795 3.495 4.085 ;
-        RECT 3.265 4.085 3.435 4.635 ;
-        RECT 2.865 4.635 3.155 4.925 ;
-        RECT 3.155 4.635 3.435 4.865 ;
+        RECT 3.285 3.795 3.575 4.085 ;
+        RECT 3.345 4.085 3.515 4.695 ;
+        RECT 2.845 4.635 3.135 4.695 ;
+        RECT 2.845 4.695 3.135 4.925 ;
+        RECT 3.135 4.695 3.515 4.865 ;
     END
   END X
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 3.680 0.085 ;
-      RECT 0.985 0.085 1.155 0.610 ;
-      RECT 1.665 0.085 1.835 0.610 ;
-      RECT 2.585 0.085 2.755 0.610 ;
-      RECT 0.565 0.300 0.735 2.130 ;
-      RECT 2.125 0.300 2.295 1.275 ;
-      RECT 2.505 0.965 2.835 1.135 ;
-      RECT 2.505 1.135 2.675 1.615 ;
-      RECT 1.325 1.445 2.505 1.615 ;
-      RECT 0.985 1.515 1.155 2.185 ;
-      RECT 1.325 1.615 1.495 3.180 ;
-      RECT 2.125 1.785 2.295 2.090 ;
-      RECT 1.665 2.090 2.295 2.260 ;
-      RECT 2.585 2.110 2.755 2.635 ;
-      RECT 0.405 2.130 0.735 2.300 ;
-      RECT 1.665 2.260 2.175 2.420 ;
-      RECT 0.405 2.300 0.575 3.855 ;
-      RECT 2.005 2.420 2.175 3.825 ;
-      RECT 0.745 2.635 1.155 2.805 ;
-      RECT 1.665 2.635 1.835 3.330 ;
-      RECT 2.345 2.635 3.680 2.805 ;
-      RECT 2.345 2.805 2.515 3.960 ;
-      RECT 0.745 3.020 0.915 3.180 ;
-      RECT 0.745 3.180 1.495 3.350 ;
-      RECT 1.205 3.350 1.375 4.025 ;
-      RECT 2.785 3.735 2.955 4.365 ;
-      RECT 1.745 3.825 2.175 3.995 ;
-      RECT 0.405 3.855 0.865 4.025 ;
-      RECT 0.865 3.855 1.035 4.195 ;
-      RECT 1.745 3.995 1.915 4.195 ;
-      RECT 0.165 4.195 0.495 4.365 ;
-      RECT 0.865 4.195 1.205 4.365 ;
-      RECT 1.585 4.195 1.915 4.365 ;
-      RECT 2.955 4.195 3.515 4.365 ;
-      RECT 1.205 4.535 1.375 5.140 ;
-      RECT 2.345 4.545 2.515 5.355 ;
-      RECT 3.265 4.545 3.435 5.355 ;
-      RECT 0.245 4.830 0.415 5.355 ;
-      RECT 1.665 4.830 1.835 5.355 ;
-      RECT 0.000 5.355 3.680 5.525 ;
+      RECT 0.000 -0.085 4.140 0.085 ;
+      RECT 0.695 0.085 0.865 0.610 ;
+      RECT 1.795 0.085 1.965 0.610 ;
+      RECT 3.195 0.085 3.365 0.610 ;
+      RECT 1.115 0.300 1.285 2.300 ;
+      RECT 2.725 0.300 2.895 0.795 ;
+      RECT 2.255 0.625 2.725 0.795 ;
+      RECT 1.725 0.845 2.055 1.015 ;
+      RECT 2.395 0.965 2.765 1.135 ;
+      RECT 2.935 0.965 3.435 1.135 ;
+      RECT 2.595 1.135 2.765 1.905 ;
+      RECT 2.935 1.135 3.105 3.735 ;
+      RECT 2.255 1.305 2.425 2.250 ;
+      RECT 0.695 1.515 0.865 2.185 ;
+      RECT 1.285 1.735 2.085 1.905 ;
+      RECT 3.275 2.110 3.445 2.805 ;
+      RECT 1.985 2.250 2.425 2.420 ;
+      RECT 1.985 2.420 2.155 3.475 ;
+      RECT 0.625 2.635 1.645 2.805 ;
+      RECT 1.645 2.635 1.815 3.330 ;
+      RECT 2.325 2.635 2.765 2.805 ;
+      RECT 3.445 2.635 4.140 2.805 ;
+      RECT 2.325 2.805 2.495 3.960 ;
+      RECT 0.625 3.020 0.795 3.350 ;
+      RECT 0.795 3.180 1.265 3.350 ;
+      RECT 1.095 3.350 1.265 5.140 ;
+      RECT 1.265 3.735 2.155 3.905 ;
+      RECT 2.785 3.735 3.105 3.905 ;
+      RECT 2.785 3.905 2.955 4.195 ;
+      RECT 1.615 4.165 1.785 4.195 ;
+      RECT 1.475 4.195 1.805 4.365 ;
+      RECT 2.785 4.195 3.495 4.365 ;
+      RECT 2.325 4.545 2.495 5.355 ;
+      RECT 3.245 4.545 3.415 5.355 ;
+      RECT 0.625 4.830 0.795 5.355 ;
+      RECT 1.565 4.830 1.735 5.355 ;
+      RECT 0.000 5.355 4.140 5.525 ;
     LAYER met1 ;
-      RECT 2.065 1.045 2.355 1.335 ;
-      RECT 2.125 1.335 2.295 1.725 ;
-      RECT 0.530 1.690 1.230 2.010 ;
-      RECT 2.065 1.725 2.355 2.015 ;
-      RECT 1.945 3.675 2.235 3.735 ;
+      RECT 2.195 0.565 2.485 0.855 ;
+      RECT 0.530 0.770 2.050 1.090 ;
+      RECT 2.255 0.855 2.425 1.245 ;
+      RECT 2.195 1.245 2.485 1.535 ;
+      RECT 1.855 1.675 2.145 1.735 ;
+      RECT 2.535 1.675 2.825 1.965 ;
+      RECT 0.530 1.690 0.940 2.010 ;
+      RECT 1.855 1.735 2.535 1.905 ;
+      RECT 1.855 1.905 2.145 1.965 ;
+      RECT 1.925 3.245 2.215 3.535 ;
+      RECT 1.615 3.305 1.925 3.535 ;
+      RECT 1.615 3.535 1.785 4.105 ;
+      RECT 1.925 3.675 2.215 3.735 ;
       RECT 2.725 3.675 3.015 3.965 ;
-      RECT 1.945 3.735 2.725 3.905 ;
-      RECT 1.145 3.795 1.435 4.085 ;
-      RECT 1.945 3.905 2.235 3.965 ;
-      RECT 1.205 4.085 1.375 4.475 ;
-      RECT 0.170 4.120 0.850 4.440 ;
-      RECT 1.145 4.475 1.435 4.765 ;
+      RECT 1.925 3.735 2.725 3.905 ;
+      RECT 1.925 3.905 2.215 3.965 ;
+      RECT 1.555 4.105 1.845 4.395 ;
   END
 END jorel_lsbuf_lh_en_1
 

@@ -85,15 +85,15 @@ library ("jorel__ff_n40C_1v95_sleep") {
     cell ("jorel_clamp1_1") {
         area : 7.5072;
         is_isolation_cell : true;
-        /* sleep cases: a0 0.2799 pW, a1 9.289 pW */
-        cell_leakage_power : 0.009289186;
+        /* sleep cases: a0 0.1665 pW, a1 8.258 pW */
+        cell_leakage_power : 0.008257844;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.000279874;
+            value : 0.0001664733;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.009289186;
+            value : 0.008257844;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -132,16 +132,16 @@ library ("jorel__ff_n40C_1v95_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_cmls_1") {
-        area : 20.0192;
+        area : 22.5216;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
-        /* sleep cases: from_a0 9.722 pW, from_a1 9.722 pW */
-        cell_leakage_power : 0.009721809;
+        /* sleep cases: from_a0 0.9248 pW, from_a1 0.9248 pW */
+        cell_leakage_power : 0.0009248335;
         leakage_power () {
             when : "!A";
-            value : 0.009721809;
+            value : 0.0009248335;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;
@@ -179,17 +179,17 @@ library ("jorel__ff_n40C_1v95_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_en_1") {
-        area : 20.0192;
+        area : 22.5216;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         is_isolation_cell : true;
-        /* sleep cases: from_a0 9.721 pW, from_a1 0.5045 pW */
-        cell_leakage_power : 0.009721298;
+        /* sleep cases: from_a0 0.1614 pW, from_a1 0.05414 pW */
+        cell_leakage_power : 0.0001613592;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.009721298;
+            value : 0.0001613592;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;

@@ -85,15 +85,15 @@ library ("jorel__ss_100C_1v60_sleep") {
     cell ("jorel_clamp1_1") {
         area : 7.5072;
         is_isolation_cell : true;
-        /* sleep cases: a0 9.291 pW, a1 9.264 pW */
-        cell_leakage_power : 0.009290992;
+        /* sleep cases: a0 9.207 pW, a1 9.096 pW */
+        cell_leakage_power : 0.009207392;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.009290992;
+            value : 0.009207392;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.009264448;
+            value : 0.009095808;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -132,16 +132,16 @@ library ("jorel__ss_100C_1v60_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_cmls_1") {
-        area : 20.0192;
+        area : 22.5216;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
-        /* sleep cases: from_a0 18.02 pW, from_a1 18.02 pW */
-        cell_leakage_power : 0.01801542;
+        /* sleep cases: from_a0 17.96 pW, from_a1 17.96 pW */
+        cell_leakage_power : 0.01796147;
         leakage_power () {
             when : "!A";
-            value : 0.01801542;
+            value : 0.01796147;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;
@@ -179,17 +179,17 @@ library ("jorel__ss_100C_1v60_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_en_1") {
-        area : 20.0192;
+        area : 22.5216;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         is_isolation_cell : true;
-        /* sleep cases: from_a0 16.01 pW, from_a1 16.01 pW */
-        cell_leakage_power : 0.01600989;
+        /* sleep cases: from_a0 14.14 pW, from_a1 14.14 pW */
+        cell_leakage_power : 0.01414197;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.01600989;
+            value : 0.01414197;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;

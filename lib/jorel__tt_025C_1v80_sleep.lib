@@ -85,15 +85,15 @@ library ("jorel__tt_025C_1v80_sleep") {
     cell ("jorel_clamp1_1") {
         area : 7.5072;
         is_isolation_cell : true;
-        /* sleep cases: a0 0.3536 pW, a1 4.254 pW */
-        cell_leakage_power : 0.004254248;
+        /* sleep cases: a0 0.3106 pW, a1 3.686 pW */
+        cell_leakage_power : 0.003686152;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.0003535916;
+            value : 0.0003106492;
         }
         leakage_power () {
             when : "A&ISO";
-            value : 0.004254248;
+            value : 0.003686152;
         }
         pg_pin ("VPWR") {
             pg_type : primary_power;
@@ -132,16 +132,16 @@ library ("jorel__tt_025C_1v80_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_cmls_1") {
-        area : 20.0192;
+        area : 22.5216;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
-        /* sleep cases: from_a0 2.96 pW, from_a1 2.96 pW */
-        cell_leakage_power : 0.002959708;
+        /* sleep cases: from_a0 0.3785 pW, from_a1 0.3786 pW */
+        cell_leakage_power : 0.0003785558;
         leakage_power () {
             when : "!A";
-            value : 0.002959708;
+            value : 0.0003785558;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;
@@ -179,17 +179,17 @@ library ("jorel__tt_025C_1v80_sleep") {
         }
     }
     cell ("jorel_lsbuf_lh_en_1") {
-        area : 20.0192;
+        area : 22.5216;
         is_level_shifter : true;
         level_shifter_type : LH;
         input_voltage_range (1.08, 1.95);
         output_voltage_range (1.6, 1.95);
         is_isolation_cell : true;
-        /* sleep cases: from_a0 2.952 pW, from_a1 2.952 pW */
-        cell_leakage_power : 0.002952337;
+        /* sleep cases: from_a0 0.1124 pW, from_a1 0.1121 pW */
+        cell_leakage_power : 0.0001123677;
         leakage_power () {
             when : "!A&ISO";
-            value : 0.002952337;
+            value : 0.0001123677;
         }
         pg_pin ("VDDL") {
             pg_type : primary_power;

@@ -3,213 +3,213 @@ tech sky130A
 magscale 1 2
 timestamp 2083213696
 << checkpaint >>
-rect -1298 -1308 2034 2396
+rect -1298 -1308 2126 2396
 << nwell >>
-rect -38 261 774 827
+rect -38 261 866 827
 << pwell >>
-rect 175 931 561 1067
-rect 545 157 731 203
-rect 5 21 731 157
-rect 29 -17 63 21
+rect 153 931 662 1067
+rect 476 885 662 931
+rect 111 21 717 157
+rect 29 -17 63 17
 << scnmos >>
-rect 253 957 283 1041
-rect 353 957 383 1041
-rect 453 957 483 1041
-rect 83 47 113 131
-rect 303 47 333 131
-rect 403 47 433 131
-rect 623 47 653 177
+rect 231 957 261 1041
+rect 328 957 358 1041
+rect 554 911 584 1041
+rect 189 47 219 131
+rect 409 47 439 131
+rect 506 47 536 131
+rect 609 47 639 131
 << scpmoshvt >>
-rect 253 591 283 675
-rect 353 591 383 675
-rect 83 297 113 497
-rect 303 413 333 497
-rect 403 413 433 497
-rect 623 297 653 497
+rect 231 591 261 675
+rect 328 591 364 675
+rect 554 591 596 791
+rect 189 297 219 497
+rect 506 413 542 497
+rect 609 413 639 497
 << ndiff >>
-rect 201 1016 253 1041
-rect 201 982 209 1016
-rect 243 982 253 1016
-rect 201 957 253 982
-rect 283 1012 353 1041
-rect 283 978 301 1012
-rect 335 978 353 1012
-rect 283 957 353 978
-rect 383 957 453 1041
-rect 483 1016 535 1041
-rect 483 982 493 1016
-rect 527 982 535 1016
-rect 483 957 535 982
-rect 571 133 623 177
-rect 31 110 83 131
-rect 31 76 39 110
-rect 73 76 83 110
-rect 31 47 83 76
-rect 113 106 165 131
-rect 113 72 123 106
-rect 157 72 165 106
-rect 113 47 165 72
-rect 251 106 303 131
-rect 251 72 259 106
-rect 293 72 303 106
-rect 251 47 303 72
-rect 333 110 403 131
-rect 333 76 351 110
-rect 385 76 403 110
-rect 333 47 403 76
-rect 433 106 485 131
-rect 433 72 443 106
-rect 477 72 485 106
-rect 433 47 485 72
-rect 571 99 579 133
-rect 613 99 623 133
-rect 571 47 623 99
-rect 653 163 705 177
-rect 653 129 663 163
-rect 697 129 705 163
-rect 653 95 705 129
-rect 653 61 663 95
-rect 697 61 705 95
-rect 653 47 705 61
+rect 179 1016 231 1041
+rect 179 982 187 1016
+rect 221 982 231 1016
+rect 179 957 231 982
+rect 261 1012 328 1041
+rect 261 978 277 1012
+rect 311 978 328 1012
+rect 261 957 328 978
+rect 358 1016 410 1041
+rect 358 982 368 1016
+rect 402 982 410 1016
+rect 358 957 410 982
+rect 502 989 554 1041
+rect 502 955 510 989
+rect 544 955 554 989
+rect 502 911 554 955
+rect 584 1027 636 1041
+rect 584 993 594 1027
+rect 628 993 636 1027
+rect 584 959 636 993
+rect 584 925 594 959
+rect 628 925 636 959
+rect 584 911 636 925
+rect 137 106 189 131
+rect 137 72 145 106
+rect 179 72 189 106
+rect 137 47 189 72
+rect 219 110 271 131
+rect 219 76 229 110
+rect 263 76 271 110
+rect 219 47 271 76
+rect 357 106 409 131
+rect 357 72 365 106
+rect 399 72 409 106
+rect 357 47 409 72
+rect 439 47 506 131
+rect 536 110 609 131
+rect 536 76 555 110
+rect 589 76 609 110
+rect 536 47 609 76
+rect 639 106 691 131
+rect 639 72 649 106
+rect 683 72 691 106
+rect 639 47 691 72
 << pdiff >>
-rect 201 650 253 675
-rect 201 616 209 650
-rect 243 616 253 650
-rect 201 591 253 616
-rect 283 591 353 675
-rect 383 654 435 675
-rect 383 620 393 654
-rect 427 620 435 654
-rect 383 591 435 620
-rect 31 444 83 497
-rect 31 410 39 444
-rect 73 410 83 444
-rect 31 376 83 410
-rect 31 342 39 376
-rect 73 342 83 376
-rect 31 297 83 342
-rect 113 421 165 497
-rect 113 387 123 421
-rect 157 387 165 421
-rect 251 468 303 497
-rect 251 434 259 468
-rect 293 434 303 468
-rect 251 413 303 434
-rect 333 413 403 497
-rect 433 472 485 497
-rect 433 438 443 472
-rect 477 438 485 472
-rect 433 413 485 438
-rect 571 444 623 497
-rect 113 353 165 387
-rect 113 319 123 353
-rect 157 319 165 353
-rect 113 297 165 319
-rect 571 410 579 444
-rect 613 410 623 444
-rect 571 376 623 410
-rect 571 342 579 376
-rect 613 342 623 376
-rect 571 297 623 342
-rect 653 482 705 497
-rect 653 448 663 482
-rect 697 448 705 482
-rect 653 414 705 448
-rect 653 380 663 414
-rect 697 380 705 414
-rect 653 346 705 380
-rect 653 312 663 346
-rect 697 312 705 346
-rect 653 297 705 312
+rect 502 746 554 791
+rect 502 712 510 746
+rect 544 712 554 746
+rect 502 678 554 712
+rect 179 650 231 675
+rect 179 616 187 650
+rect 221 616 231 650
+rect 179 591 231 616
+rect 261 591 328 675
+rect 364 654 416 675
+rect 364 620 374 654
+rect 408 620 416 654
+rect 364 591 416 620
+rect 502 644 510 678
+rect 544 644 554 678
+rect 502 591 554 644
+rect 596 776 648 791
+rect 596 742 606 776
+rect 640 742 648 776
+rect 596 708 648 742
+rect 596 674 606 708
+rect 640 674 648 708
+rect 596 640 648 674
+rect 596 606 606 640
+rect 640 606 648 640
+rect 596 591 648 606
+rect 137 421 189 497
+rect 137 387 145 421
+rect 179 387 189 421
+rect 137 353 189 387
+rect 137 319 145 353
+rect 179 319 189 353
+rect 137 297 189 319
+rect 219 444 271 497
+rect 219 410 229 444
+rect 263 410 271 444
+rect 454 468 506 497
+rect 454 434 462 468
+rect 496 434 506 468
+rect 454 413 506 434
+rect 542 413 609 497
+rect 639 472 691 497
+rect 639 438 649 472
+rect 683 438 691 472
+rect 639 413 691 438
+rect 219 376 271 410
+rect 219 342 229 376
+rect 263 342 271 376
+rect 219 297 271 342
 << ndiffc >>
-rect 209 982 243 1016
-rect 301 978 335 1012
-rect 493 982 527 1016
-rect 39 76 73 110
-rect 123 72 157 106
-rect 259 72 293 106
-rect 351 76 385 110
-rect 443 72 477 106
-rect 579 99 613 133
-rect 663 129 697 163
-rect 663 61 697 95
+rect 187 982 221 1016
+rect 277 978 311 1012
+rect 368 982 402 1016
+rect 510 955 544 989
+rect 594 993 628 1027
+rect 594 925 628 959
+rect 145 72 179 106
+rect 229 76 263 110
+rect 365 72 399 106
+rect 555 76 589 110
+rect 649 72 683 106
 << pdiffc >>
-rect 209 616 243 650
-rect 393 620 427 654
-rect 39 410 73 444
-rect 39 342 73 376
-rect 123 387 157 421
-rect 259 434 293 468
-rect 443 438 477 472
-rect 123 319 157 353
-rect 579 410 613 444
-rect 579 342 613 376
-rect 663 448 697 482
-rect 663 380 697 414
-rect 663 312 697 346
+rect 510 712 544 746
+rect 187 616 221 650
+rect 374 620 408 654
+rect 510 644 544 678
+rect 606 742 640 776
+rect 606 674 640 708
+rect 606 606 640 640
+rect 145 387 179 421
+rect 145 319 179 353
+rect 229 410 263 444
+rect 462 434 496 468
+rect 649 438 683 472
+rect 229 342 263 376
 << poly >>
-rect 253 1041 283 1067
-rect 353 1041 383 1067
-rect 453 1041 483 1067
-rect 253 855 283 957
-rect 199 839 283 855
-rect 199 805 209 839
-rect 243 805 283 839
-rect 199 789 283 805
-rect 253 675 283 789
-rect 353 823 383 957
-rect 453 935 483 957
-rect 453 919 537 935
-rect 453 885 493 919
-rect 527 885 537 919
-rect 453 869 537 885
-rect 353 807 437 823
-rect 353 773 393 807
-rect 427 773 437 807
-rect 353 757 437 773
-rect 353 675 383 757
-rect 253 565 283 591
-rect 353 565 383 591
-rect 83 497 113 523
-rect 303 497 333 523
-rect 403 497 433 523
-rect 623 497 653 523
-rect 83 266 113 297
-rect 303 266 333 413
-rect 83 250 167 266
-rect 83 216 123 250
-rect 157 216 167 250
-rect 83 200 167 216
-rect 231 250 333 266
-rect 231 216 241 250
-rect 275 216 333 250
-rect 231 200 333 216
-rect 83 131 113 200
-rect 303 131 333 200
-rect 403 265 433 413
-rect 623 265 653 297
-rect 403 249 487 265
-rect 403 215 443 249
-rect 477 215 487 249
-rect 403 199 487 215
-rect 623 249 707 265
-rect 623 215 663 249
-rect 697 215 707 249
-rect 623 199 707 215
-rect 403 131 433 199
-rect 623 177 653 199
-rect 83 21 113 47
-rect 303 21 333 47
-rect 403 21 433 47
-rect 623 21 653 47
+rect 231 1041 261 1067
+rect 328 1041 358 1067
+rect 554 1041 584 1067
+rect 231 889 261 957
+rect 177 873 261 889
+rect 177 839 187 873
+rect 221 839 261 873
+rect 177 823 261 839
+rect 231 675 261 823
+rect 328 888 358 957
+rect 554 889 584 911
+rect 328 872 412 888
+rect 328 838 368 872
+rect 402 838 412 872
+rect 328 822 412 838
+rect 554 873 638 889
+rect 554 839 594 873
+rect 628 839 638 873
+rect 554 823 638 839
+rect 328 675 364 822
+rect 554 791 596 823
+rect 231 565 261 591
+rect 328 565 364 591
+rect 554 565 596 591
+rect 189 497 219 523
+rect 506 497 542 523
+rect 609 497 639 523
+rect 189 266 219 297
+rect 117 250 219 266
+rect 117 216 127 250
+rect 161 216 219 250
+rect 506 243 542 413
+rect 609 243 639 413
+rect 494 227 548 243
+rect 117 200 219 216
+rect 189 131 219 200
+rect 355 203 439 219
+rect 355 169 365 203
+rect 399 169 439 203
+rect 494 193 504 227
+rect 538 193 548 227
+rect 494 177 548 193
+rect 609 227 693 243
+rect 609 193 649 227
+rect 683 193 693 227
+rect 609 177 693 193
+rect 355 153 439 169
+rect 409 131 439 153
+rect 506 131 536 177
+rect 609 131 639 177
+rect 189 21 219 47
+rect 409 21 439 47
+rect 506 21 536 47
+rect 609 21 639 47
 << polycont >>
-rect 209 805 243 839
-rect 493 885 527 919
-rect 393 773 427 807
-rect 123 216 157 250
-rect 241 216 275 250
-rect 443 215 477 249
-rect 663 215 697 249
+rect 187 839 221 873
+rect 368 838 402 872
+rect 594 839 628 873
+rect 127 216 161 250
+rect 365 169 399 203
+rect 504 193 538 227
+rect 649 193 683 227
 << locali >>
 rect 0 1071 29 1105
 rect 63 1071 121 1105
@@ -219,86 +219,88 @@ rect 339 1071 397 1105
 rect 431 1071 489 1105
 rect 523 1071 581 1105
 rect 615 1071 673 1105
-rect 707 1071 736 1105
-rect 209 1016 243 1071
-rect 209 966 243 982
-rect 301 1012 335 1028
-rect 301 907 335 978
-rect 493 1016 527 1071
-rect 493 966 527 982
-rect 125 873 335 907
-rect 477 885 493 919
-rect 527 885 543 919
-rect 39 444 73 791
-rect 125 739 159 873
-rect 193 805 209 839
-rect 243 805 311 839
-rect 125 705 209 739
-rect 209 650 243 666
-rect 209 561 243 616
-rect 107 527 121 561
-rect 155 527 243 561
-rect 277 484 311 805
-rect 377 773 393 791
-rect 427 773 443 807
-rect 345 670 379 705
-rect 345 654 427 670
-rect 345 636 393 654
-rect 427 620 545 638
-rect 393 604 545 620
-rect 345 527 397 561
-rect 431 527 477 561
-rect 259 468 311 484
-rect 39 376 73 410
-rect 39 110 73 342
-rect 123 421 157 437
-rect 293 452 311 468
-rect 443 472 477 527
-rect 293 434 385 452
-rect 259 418 385 434
-rect 443 422 477 438
-rect 123 303 157 319
-rect 107 250 173 255
-rect 213 250 291 255
-rect 107 216 123 250
-rect 157 216 241 250
-rect 275 216 291 250
-rect 351 249 385 418
-rect 511 317 545 604
-rect 579 527 581 561
-rect 615 527 673 561
-rect 707 527 736 561
-rect 663 482 697 527
-rect 459 283 545 317
-rect 579 444 615 460
-rect 613 410 615 444
-rect 579 376 615 410
-rect 613 342 615 376
-rect 579 335 615 342
-rect 613 326 615 335
-rect 663 414 697 448
-rect 663 346 697 380
-rect 663 296 697 312
-rect 459 249 493 283
-rect 351 215 359 249
-rect 427 215 443 249
-rect 477 215 493 249
-rect 561 215 663 249
-rect 697 215 713 249
-rect 39 60 73 76
-rect 123 106 157 122
-rect 123 17 157 72
-rect 259 106 293 122
-rect 259 17 293 72
-rect 351 110 385 215
-rect 663 163 697 179
-rect 579 133 595 149
-rect 351 60 385 76
-rect 443 106 477 122
-rect 579 83 613 99
-rect 663 95 697 129
-rect 443 17 477 72
-rect 663 17 697 61
+rect 707 1071 765 1105
+rect 799 1071 828 1105
+rect 187 1016 221 1071
+rect 187 966 221 982
+rect 277 1012 311 1028
+rect 77 907 119 941
+rect 77 255 111 907
+rect 171 839 187 873
+rect 221 839 237 873
+rect 203 799 237 839
+rect 277 867 311 978
+rect 368 1016 402 1071
+rect 594 1027 628 1071
+rect 368 966 402 982
+rect 510 989 544 1005
+rect 510 941 544 955
+rect 594 959 628 993
+rect 594 909 628 925
+rect 363 872 397 897
+rect 352 838 368 872
+rect 402 838 431 872
+rect 352 833 431 838
+rect 483 839 594 873
+rect 628 839 751 873
+rect 483 831 517 839
+rect 203 765 331 799
+rect 187 650 221 666
+rect 187 561 221 616
+rect 145 527 213 561
+rect 247 527 263 561
+rect 297 484 331 765
+rect 606 776 640 792
+rect 374 654 408 747
+rect 489 746 544 762
+rect 489 712 510 746
+rect 489 707 544 712
+rect 606 708 640 742
+rect 489 678 537 707
+rect 489 644 510 678
+rect 489 628 544 644
+rect 606 640 640 674
+rect 374 604 408 620
+rect 606 561 640 606
+rect 365 527 397 561
+rect 431 527 489 561
+rect 523 527 581 561
+rect 615 527 683 561
+rect 297 468 496 484
+rect 229 444 263 460
+rect 297 450 462 468
+rect 145 421 179 437
+rect 145 303 179 319
+rect 649 472 683 527
+rect 496 434 589 452
+rect 462 418 589 434
+rect 649 422 683 438
+rect 229 376 263 410
+rect 229 271 263 342
+rect 555 295 589 418
+rect 77 250 177 255
+rect 77 221 127 250
+rect 111 216 127 221
+rect 161 216 177 250
+rect 229 237 521 271
+rect 145 106 179 122
+rect 145 17 179 72
+rect 229 110 263 237
+rect 487 227 521 237
+rect 717 227 751 839
+rect 349 169 365 203
+rect 399 169 415 203
+rect 487 193 504 227
+rect 538 193 554 227
+rect 633 193 649 227
+rect 683 193 751 227
+rect 229 60 263 76
+rect 365 106 399 122
+rect 365 17 399 72
+rect 555 110 589 125
+rect 555 60 589 76
+rect 649 106 683 122
+rect 649 17 683 72
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -307,7 +309,8 @@ rect 339 -17 397 17
 rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
-rect 707 -17 736 17
+rect 707 -17 765 17
+rect 799 -17 828 17
 << viali >>
 rect 29 1071 63 1105
 rect 121 1071 155 1105
@@ -317,24 +320,24 @@ rect 397 1071 431 1105
 rect 489 1071 523 1105
 rect 581 1071 615 1105
 rect 673 1071 707 1105
-rect 493 885 527 919
-rect 39 791 73 825
-rect 209 705 243 739
-rect 121 527 155 561
-rect 377 807 411 825
-rect 377 791 393 807
-rect 393 791 411 807
-rect 345 705 379 739
+rect 765 1071 799 1105
+rect 119 907 153 941
+rect 363 897 397 931
+rect 510 907 544 941
+rect 277 833 311 867
+rect 483 797 517 831
+rect 213 527 247 561
+rect 374 747 408 781
+rect 537 678 571 707
+rect 537 673 544 678
+rect 544 673 571 678
 rect 397 527 431 561
-rect 123 353 157 387
+rect 489 527 523 561
 rect 581 527 615 561
-rect 673 527 707 561
-rect 579 301 613 335
-rect 359 215 393 249
-rect 527 215 561 249
-rect 595 133 629 149
-rect 595 115 613 133
-rect 613 115 629 133
+rect 145 353 179 387
+rect 555 261 589 295
+rect 365 169 399 203
+rect 555 125 589 159
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -343,8 +346,9 @@ rect 397 -17 431 17
 rect 489 -17 523 17
 rect 581 -17 615 17
 rect 673 -17 707 17
+rect 765 -17 799 17
 << metal1 >>
-rect 0 1105 736 1136
+rect 0 1105 828 1136
 rect 0 1071 29 1105
 rect 63 1071 121 1105
 rect 155 1071 213 1105
@@ -353,57 +357,71 @@ rect 339 1071 397 1105
 rect 431 1071 489 1105
 rect 523 1071 581 1105
 rect 615 1071 673 1105
-rect 707 1071 736 1105
-rect 0 1040 736 1071
-rect 106 928 542 934
-rect 106 876 112 928
-rect 164 919 542 928
-rect 164 885 493 919
-rect 527 885 542 919
-rect 164 876 542 885
-rect 106 870 542 876
-rect 27 825 85 837
-rect 365 825 423 837
-rect 27 791 39 825
-rect 73 791 377 825
-rect 411 791 423 825
-rect 27 779 85 791
-rect 365 779 423 791
-rect 197 739 255 751
-rect 333 739 391 751
-rect 197 705 209 739
-rect 243 705 345 739
-rect 379 705 391 739
-rect 197 693 255 705
-rect 333 693 391 705
-rect 0 561 736 592
-rect 0 527 121 561
-rect 155 527 397 561
-rect 431 527 581 561
-rect 615 527 673 561
-rect 707 527 736 561
-rect 0 496 736 527
-rect 106 396 172 402
+rect 707 1071 765 1105
+rect 799 1071 828 1105
+rect 0 1040 828 1071
+rect 107 941 165 953
+rect 351 941 409 943
+rect 107 907 119 941
+rect 153 931 409 941
+rect 153 907 363 931
+rect 107 895 165 907
+rect 351 897 363 907
+rect 397 897 409 931
+rect 351 885 409 897
+rect 498 941 556 953
+rect 498 907 510 941
+rect 544 907 591 941
+rect 498 895 591 907
+rect 265 867 323 879
+rect 265 833 277 867
+rect 311 833 323 867
+rect 265 821 323 833
+rect 471 831 529 843
+rect 277 781 311 821
+rect 471 797 483 831
+rect 517 797 529 831
+rect 362 781 420 793
+rect 471 785 529 797
+rect 471 781 517 785
+rect 277 747 374 781
+rect 408 747 517 781
+rect 362 735 420 747
+rect 557 719 591 895
+rect 525 707 591 719
+rect 525 673 537 707
+rect 571 673 591 707
+rect 525 661 583 673
+rect 0 561 828 592
+rect 0 527 213 561
+rect 247 527 397 561
+rect 431 527 489 561
+rect 523 527 581 561
+rect 615 527 828 561
+rect 0 496 828 527
+rect 106 396 194 402
 rect 106 344 112 396
-rect 164 344 172 396
-rect 106 338 172 344
-rect 567 335 625 347
-rect 567 301 579 335
-rect 613 301 635 335
-rect 567 289 635 301
-rect 347 249 405 261
-rect 515 249 573 261
-rect 347 215 359 249
-rect 393 215 527 249
-rect 561 215 573 249
-rect 347 203 405 215
-rect 515 203 573 215
-rect 601 161 635 289
-rect 583 149 641 161
-rect 583 115 595 149
-rect 629 115 641 149
-rect 583 103 641 115
-rect 0 17 736 48
+rect 164 387 194 396
+rect 179 353 194 387
+rect 164 344 194 353
+rect 106 338 194 344
+rect 543 295 601 307
+rect 543 261 555 295
+rect 589 261 601 295
+rect 543 249 601 261
+rect 106 212 414 218
+rect 106 160 112 212
+rect 164 203 414 212
+rect 164 169 365 203
+rect 399 169 414 203
+rect 555 171 589 249
+rect 164 160 414 169
+rect 106 154 414 160
+rect 543 159 601 171
+rect 543 125 555 159
+rect 589 125 601 159
+rect 543 113 601 125
+rect 0 17 828 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -412,33 +430,33 @@ rect 339 -17 397 17
 rect 431 -17 489 17
 rect 523 -17 581 17
 rect 615 -17 673 17
-rect 707 -17 736 17
-rect 0 -48 736 -17
+rect 707 -17 765 17
+rect 799 -17 828 17
+rect 0 -48 828 -17
 << via1 >>
-rect 112 876 164 928
 rect 112 387 164 396
-rect 112 353 123 387
-rect 123 353 157 387
-rect 157 353 164 387
+rect 112 353 145 387
+rect 145 353 164 387
 rect 112 344 164 353
+rect 112 160 164 212
 << metal2 >>
-rect 110 928 166 968
-rect 110 876 112 928
-rect 164 876 166 928
-rect 110 396 166 876
+rect 110 396 166 968
 rect 110 344 112 396
 rect 164 344 166 396
-rect 110 120 166 344
+rect 110 212 166 344
+rect 110 160 112 212
+rect 164 160 166 212
+rect 110 120 166 160
 << labels >>
-rlabel locali s 123 218 157 252 4 A
+rlabel locali s 127 218 161 252 4 A
 port 1 nsew
-rlabel locali s 579 99 613 133 4 X
+rlabel locali s 510 955 544 989 4 X
 port 7 nsew
-rlabel metal1 s 0 -48 736 48 4 VGND
+rlabel metal1 s 0 -48 828 48 4 VGND
 port 3 nsew
-rlabel metal1 s 0 1040 736 1136 4 VGND
+rlabel metal1 s 0 1040 828 1136 4 VGND
 port 3 nsew
-rlabel metal1 s 0 496 736 592 4 VPWR
+rlabel metal1 s 0 496 828 592 4 VPWR
 port 6 nsew
 rlabel metal2 s 110 120 166 968 4 VDDL
 port 2 nsew
@@ -447,10 +465,10 @@ port 5 nsew
 rlabel pwell s 29 -17 63 17 4 VNB
 port 4 nsew
 << properties >>
-string FIXED_BBOX 0 0 736 1088
+string FIXED_BBOX 0 0 828 1088
 string GENERATOR jorel retarget, through scripts/gds2mag.tcl
-string MASKHINTS_HVTP 0 711 736 838 0 631 217 711 0 533 145 631 419 533 736 711 0 261 47 533 149 377 267 457 469 377 587 533 149 261 587 377 689 261 736 533 0 250 736 261
-string MASKHINTS_NPC 0 873 473 939 0 859 393 873 547 865 736 939 0 785 189 859 263 827 393 859 263 785 373 827 527 819 736 865 0 753 373 785 447 753 736 819 0 196 103 270 295 269 736 270 295 196 423 269 0 195 423 196 497 195 643 269 717 195 736 269
-string MASKHINTS_NSDM 0 1066 736 1126 0 932 176 1066 560 932 736 1066 0 885 736 932 0 202 736 203 0 156 546 202 0 22 6 156 730 22 736 202 0 -38 736 22
-string MASKHINTS_PSDM 0 700 736 817 0 628 176 700 0 522 145 628 460 522 736 700 0 272 6 522 190 272 546 388 730 272 736 522 0 271 736 272
+string MASKHINTS_HVTP 0 827 828 838 0 711 518 827 0 589 195 711 400 631 518 711 0 533 187 589 0 261 153 533 263 499 397 555 632 533 828 827 255 457 397 499 255 377 470 457 675 377 828 533 255 261 828 377 0 250 828 261
+string MASKHINTS_NPC 0 819 167 893 241 892 574 893 241 819 348 892 0 818 348 819 422 819 574 892 648 819 828 893 422 818 828 819 0 196 107 270 181 247 828 270 181 223 484 247 181 196 345 223 0 149 345 196 419 173 484 223 558 173 629 247 703 173 828 247 419 149 828 173
+string MASKHINTS_NSDM 0 1066 828 1126 0 932 154 1066 0 886 477 932 661 886 828 1066 0 885 828 886 0 156 828 203 0 22 112 156 716 22 828 156 0 -38 828 22
+string MASKHINTS_PSDM 0 816 828 817 0 700 477 816 0 522 154 700 0 272 112 522 296 460 397 566 673 522 828 816 296 388 429 460 716 388 828 522 296 272 828 388 0 271 828 272
 << end >>

@@ -482,3 +482,45 @@ def test_isolation_and_power_down(cell, down):
     if isolates:
         assert "isolation_cell_enable_pin : true;" in _pin_text(cell, "ISO")
         assert 'related_power_pin : "VPWR";' in _pin_text(cell, "ISO")
+
+
+# -----------------------------------------------------------------------------
+# Load groups
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("load, group", [
+    (0.0149, "light"), (0.015, "heavy"), (0.0999, "heavy"), (0.1, "bulk"), (0.36, "bulk"),
+])
+def test_each_load_goes_to_its_group(load, group):
+    assert deck.group_of(load) == group
+
+
+def test_a_group_without_loads_has_no_circuit(tmp_path):
+    cell, session = _session(tmp_path)
+    assert set(session.arcs) == {"light", "heavy"}
+    assert "bulk.cir" not in session.files
+
+
+def test_the_largest_loads_get_the_longest_window(tmp_path):
+    shutil.copy(CASES / "good.spice", tmp_path / "jorel_clamp0_1.spice")
+    text = (tmp_path / "jorel_clamp0_1.spice").read_text().replace("nokit_cell_1", "jorel_clamp0_1")
+    (tmp_path / "jorel_clamp0_1.spice").write_text(text)
+    cell = plan("jorel_clamp0_1")
+    grids = {cell.grid_cell: ((0.01,), (0.001, 0.05, 0.36))}
+    session = deck.build(TT, [cell], {cell.cell: netlist.read(cell.cell, tmp_path)}, grids)
+    heavy = session.windows[("heavy", 0)]
+    bulk = session.windows[("bulk", 0)]
+    assert bulk[1] - bulk[0] > 60 > heavy[1] - heavy[0]
+
+
+def test_the_last_gmin_is_reached_by_a_transient_from_the_point_above(tmp_path):
+    cell, session = _session(tmp_path)
+    main = session.files[deck.MAIN]
+    control = main.split(".control", 1)[1]
+    last = f"option gmin={deck.GMINS['leak'][-1]:g}"
+    after = control.split(last, 1)[1]
+    assert after.lstrip().startswith(f"tran 1n {deck.LEAK_SETTLE_S:g} 0 {deck.LEAK_STEP_S:g}")
+    assert "#branch[last]" in after.split("destroy all", 1)[0]
+    assert "\nop\n" not in after.split("destroy all", 1)[0]
+    seeded = [line for line in main.splitlines() if line.startswith(".nodeset")]
+    assert seeded and all(line.replace(".nodeset", ".ic") in main for line in seeded)

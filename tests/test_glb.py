@@ -495,3 +495,72 @@ def test_clamp1_sleep_leakage_against_a_plain_operating_point(tmp_path):
     vpwr, vpb = shares["a1"]
     assert abs(vpwr - totals["a1"]) > 0.02 * totals["a1"]
     assert abs(vpb - totals["a1"]) > 0.02 * totals["a1"]
+
+
+def test_a_missing_leakage_figure_names_its_first_cause(monkeypatch):
+    found = bench.Figures()
+    found.lines = [f"{CLAMP}_leak_a0_pw is not printed because {CLAMP} from a0: the state of seeds [0] is unresolved",
+                   f"{CLAMP}_leak_pw is not printed because {CLAMP}_leak_a0_pw is not printed"]
+    found.values = {f"{CLAMP}_leak_a0_pw": None, f"{CLAMP}_leak_pw": None, f"{CLAMP}_kit_leak_pw": 1.0}
+    monkeypatch.setattr(glb.bench, "compute", lambda *words: found)
+    with pytest.raises(GlbError, match="from a0: the state of seeds"):
+        glb.leak_figures(CLAMP, {}, {}, {}, 1.8)
+    found.lines = found.lines[1:]
+    with pytest.raises(GlbError, match=f"{CLAMP}_leak_pw is not printed because"):
+        glb.leak_figures(CLAMP, {}, {}, {}, 1.8)
+
+
+# -----------------------------------------------------------------------------
+# Variants the sleep method could not finish
+# -----------------------------------------------------------------------------
+
+def test_a_sleep_run_past_its_limit_is_listed_and_anything_else_fails():
+    slow = glb.Variant(CLAMP0, "1.2", glb="output=1.2")
+    found = glb.unmeasured_reasons({slow: f"sleep at ff: {CLAMP0}.a1: ngspice ran past 300 s; see /x/sleep.log"})
+    assert found == {(CLAMP0, "1.2"): "its sleep run at ff ran past 300 s"}
+    for message in (f"sleep at ff: {CLAMP0}.a1: ngspice failed (error); see /x", "delay at tt: ran past 300 s",
+                    "garbled"):
+        with pytest.raises(GlbError):
+            glb.unmeasured_reasons({slow: message})
+
+
+def test_a_cell_with_an_unmeasured_variant_needs_its_row():
+    unmeasured = {(CLAMP0, "1.2"): "its sleep run at ff ran past 300 s"}
+    glb.check_pending([], {CLAMP0}, {CLAMP, CLAMP0}, unmeasured)
+    with pytest.raises(GlbError, match=f"{CLAMP0} misses or is not measured"):
+        glb.check_pending([], set(), {CLAMP, CLAMP0}, unmeasured)
+
+
+def test_document_lists_the_unmeasured_variants():
+    rows = [row(CLAMP, "1.0", {"tt": 4.0e-12, "ss": 9.0e-12, "ff": 3.0e-12}, delay={
+        name: {"rise": 1e-10, "fall": 2e-10, "kit_rise": 1e-10, "kit_fall": 2e-10, "ratio": 1.0} for name in SIGNED})]
+    text = glb.render(rows, [TT, SS, FF], [TT, SS, FF], [], "0123456789ab", {CLAMP: 3}, None, (),
+                      {(CLAMP0, "1.2"): "its sleep run at ff ran past 300 s"})
+    assert re.search(r"^jorel_clamp0_1 +1\.2 +its sleep run at ff ran past 300 s$", text, re.M)
+
+
+def test_a_variant_without_a_stable_sleep_state_is_listed():
+    variant = glb.Variant("jorel_lsbuf_lh_en_1", "1.4", glb="output=1.4")
+    message = ("sleep at ss: jorel_lsbuf_lh_en_1: jorel_lsbuf_lh_en_1 from a0: no stable state "
+               "(seeds [0] end 4.23 mV away)")
+    assert glb.unmeasured_reasons({variant: message}) == {
+        ("jorel_lsbuf_lh_en_1", "1.4"): "no stable sleep state at ss from a0"}
+
+
+@pytest.mark.parametrize("message, reason", [
+    ("sleep at ff: jorel_lsbuf_lh_cmls_1: jorel_lsbuf_lh_cmls_1_leak_a0_pw is not printed because "
+     "jorel_lsbuf_lh_cmls_1 from a0: the state of seeds [0] is unresolved (9e-12 W at gmin 1e-17)",
+     "its sleep state at ff from a0 moves with gmin"),
+    ("jorel_lsbuf_lh_cmls_1 delay at ff: jorel_lsbuf_lh_cmls_1 delay at ff: ngspice failed (Error: measure  "
+     "fall_gap_lsbuf_lh_cmls_1_a  trig(TARG) : out of interval); see /x/delay.log",
+     "the delay bench's fall_gap_lsbuf_lh_cmls_1_a at ff never crosses"),
+])
+def test_measured_variants_without_figures_are_listed(message, reason):
+    variant = glb.Variant("jorel_lsbuf_lh_cmls_1", "1.4", glb="output=1.4")
+    assert glb.unmeasured_reasons({variant: message}) == {("jorel_lsbuf_lh_cmls_1", "1.4"): reason}
+
+
+def test_a_delay_run_that_fails_otherwise_stops_the_study():
+    variant = glb.Variant("jorel_lsbuf_lh_cmls_1", "1.4", glb="output=1.4")
+    with pytest.raises(GlbError, match="singular"):
+        glb.unmeasured_reasons({variant: "jorel_lsbuf_lh_cmls_1 delay at ff: ngspice failed (singular matrix)"})

@@ -151,7 +151,8 @@ def test_a_variant_that_was_not_built_is_skipped():
 # -----------------------------------------------------------------------------
 
 def test_a_change_sets_its_class_and_band_over_the_source_length():
-    found = class_sweep.variant(CELL, Change("output.p", 0.18), TABLES[CELL], REPORT)
+    bare = replace(TABLES[CELL], glb={})
+    found = class_sweep.variant(CELL, Change("output.p", 0.18), bare, REPORT)
     assert (found.cell, found.name, found.widths, found.default) == (CELL, "output.p_L_0.18", "", False)
     assert parse_glb(found.glb) == pytest.approx({cls: 1.0 for cls in glb.CLASSES} | {"output.p": 1.2})
 

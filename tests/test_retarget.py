@@ -118,7 +118,8 @@ def test_band_scale_and_width_set_one_band():
     assert (output["n"].l, output["p"].l) == (0.18, 0.21)
     assert drawn == {"n": 0.84, "p": 1.0}
     assert scales["output.n"] == 1.2 and scales["output.p"] == 1.4
-    assert all(device.l == 0.15 for device in devices if device.cls != "output")
+    assert all(device.l == round(0.15 * cell.glb.get(f"{device.cls}.{device.band}", 1.0), 3)
+               for device in devices if device.cls != "output")
 
 
 def test_class_given_whole_replaces_the_tables_band_scale(monkeypatch):

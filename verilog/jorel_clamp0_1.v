@@ -37,7 +37,7 @@ module jorel_clamp0_1 (
 
     specify
         (A => X) = (0.179964, 0.18349);
-        (ISO => X) = (0.139986, 0.0577192);
+        (ISO => X) = (0.139986, 0.0577193);
     endspecify
 
 endmodule

@@ -36,8 +36,8 @@ module jorel_clamp1_1 (
     buf (X, X_value);
 
     specify
-        (A => X) = (0.119309, 0.263308);
-        (ISO => X) = (0.123877, 0.275459);
+        (A => X) = (0.119594, 0.27353);
+        (ISO => X) = (0.124329, 0.286908);
     endspecify
 
 endmodule

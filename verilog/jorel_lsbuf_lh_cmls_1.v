@@ -36,7 +36,7 @@ module jorel_lsbuf_lh_cmls_1 (
     buf (X, X_value);
 
     specify
-        (A => X) = (0.235069, 0.843106);
+        (A => X) = (0.275407, 0.830629);
     endspecify
 
 endmodule

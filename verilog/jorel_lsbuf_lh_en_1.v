@@ -39,8 +39,8 @@ module jorel_lsbuf_lh_en_1 (
     buf (X, X_value);
 
     specify
-        (A => X) = (0.285641, 0.809985);
-        (ISO => X) = (0.155484, 0.0654311);
+        (A => X) = (0.392788, 1.07159);
+        (ISO => X) = (0.242632, 0.0675923);
     endspecify
 
 endmodule

@@ -16,6 +16,10 @@ from .corners import pdk_root
 # smaller pair.
 GMINS = {"leak": (1e-15, 1e-16, 1e-17, 1e-18)}
 
+# the transient that reaches the last gmin, in s, as the sleep runs take it
+LEAK_SETTLE_S = 10.0
+LEAK_STEP_S   = 1e-3
+
 
 def tag(gmin):
     return f"g{round(-math.log10(gmin))}"
@@ -23,13 +27,21 @@ def tag(gmin):
 
 # Arc runs are split by load. Light loads give edges of 15 ps that need a
 # 5 ps step to stay within 2 ps; heavy loads need long windows, where that
-# step would cost four times the run time.
-LIGHT_LOAD_PF = 0.015
+# step would cost four times the run time. An output stage with long pull-up
+# pfets takes about 60 ns to settle into the kit grid's largest load, so the
+# largest loads get a circuit of their own and the others keep short windows.
 GROUPS = {
-    "light": {"step_ns": 0.005, "settle_ns": 4.0},
-    "heavy": {"step_ns": 0.025, "settle_ns": 10.0},
+    #          step              settle             loads below
+    "light": {"step_ns": 0.005, "settle_ns": 4.0,  "below_pf": 0.015},
+    "heavy": {"step_ns": 0.025, "settle_ns": 10.0, "below_pf": 0.1},
+    "bulk":  {"step_ns": 0.025, "settle_ns": 10.0, "below_pf": math.inf},
 }
-SETTLE_NS_PER_PF = 50.0
+LIGHT_LOAD_PF = GROUPS["light"]["below_pf"]
+SETTLE_NS_PER_PF = 150.0
+
+
+def group_of(load):
+    return next(name for name, settings in GROUPS.items() if load < settings["below_pf"])
 
 # input ramps start here; each edge gets a window of its own
 START_NS = 0.2
@@ -174,11 +186,11 @@ def _header(title, corner, plans, netlists):
     return lines
 
 
-def _op_figures(control, instances, prefix):
+def _op_figures(control, instances, prefix, at=""):
     for instance in instances:
         for supply, source in instance.senses.items():
-            control.emit(f"{prefix}.{instance.name}.{supply}", f"{source}#branch")
-        control.emit(f"{prefix}.{instance.name}.out", f"v(o_{instance.name})")
+            control.emit(f"{prefix}.{instance.name}.{supply}", f"{source}#branch{at}")
+        control.emit(f"{prefix}.{instance.name}.out", f"v(o_{instance.name}){at}")
 
 
 def _seeded_nodes(instance):
@@ -207,12 +219,15 @@ def build(corner, plans, netlists, grids):
             for net, node in _seeded_nodes(instance):
                 main.append(f".param seed_{instance.name}_{net} = 0")
                 main.append(f".nodeset v({node})={{seed_{instance.name}_{net}}}")
+                main.append(f".ic v({node})={{seed_{instance.name}_{net}}}")
 
     # control block
     control.lines += ["set num_threads=1", f'echo "corner {corner.name}" > {RESULTS}']
 
-    # Leakage states from unseeded points, except the last gmin: there the
-    # full circuit converges only from the point found one step above.
+    # Leakage states from unseeded points, except the last gmin. Newton there
+    # leaves a node held by leakage alone wherever it first converges, which
+    # moved with the other cells of the session, so the last gmin is reached
+    # by a transient from the point found one step above, as in sleep.
     leak_saved = []
     for plan, state, instance in session.leakage:
         leak_saved += [f"{source}#branch" for source in instance.senses.values()]
@@ -229,8 +244,9 @@ def build(corner, plans, netlists, grids):
                     vector = control.emit(f"leak.seed.{instance.name}.{net}", f"v({node})")
                     control.lines.append(f"alterparam seed_{instance.name}_{net} = $&{vector}")
         control.lines.append("destroy all")
-    control.lines += ["reset", "save " + " ".join(leak_saved), f"option gmin={last:g}", "op"]
-    _op_figures(control, instances, f"leak.{tag(last)}")
+    control.lines += ["reset", "save " + " ".join(leak_saved), f"option gmin={last:g}",
+                      f"tran 1n {LEAK_SETTLE_S:g} 0 {LEAK_STEP_S:g}", "let last = length(time) - 1"]
+    _op_figures(control, instances, f"leak.{tag(last)}", "[last]")
     control.lines += ["destroy all", f"option gmin={GMINS['leak'][0]:g}"]
 
     # common slew grid
@@ -247,8 +263,7 @@ def build(corner, plans, netlists, grids):
         runs = []
         for plan in plans:
             _, loads = grids[plan.grid_cell]
-            chosen = [(index, load) for index, load in enumerate(loads)
-                      if (load < LIGHT_LOAD_PF) == (group == "light")]
+            chosen = [(index, load) for index, load in enumerate(loads) if group_of(load) == group]
             for arc in plan.arcs:
                 number = len(runs)
                 source = f"va_{group}{number}"
@@ -278,6 +293,8 @@ def build(corner, plans, netlists, grids):
                 load_index, load = 0, grids[plan.grid_cell][1][0]
                 lines.append(f"Cl_{name} o_{name} 0 {_number(load)}p")
                 runs.append(ArcRun(plan, arc, source, swing, [(instance, load, load_index)], hidden=True))
+        if not any(run.instances for run in runs):
+            continue
         session.arcs[group] = runs
         file = f"{group}.cir"
         session.files[file] = "\n".join(lines + [".end", ""])

@@ -65,5 +65,9 @@ LOW_DOMAIN_WIDTHS = {"low-domain": {"n": 0.42, "p": 1.00}}
 
 CONTENTION = {"A_pmos": "contention", "A_N_pmos": "contention"}
 
+# The run that chose the class lengths of the central cells' glb entries.
+# Each entry is a length over the source's 0.15 um.
+STUDY = "make glb-classes at a2ac15f (doc/glb_classes.rst)"
+
 # latch nodes, which the sleep analysis seeds at each rail
 LATCH = ("X_N", "A_H")

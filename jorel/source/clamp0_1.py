@@ -4,10 +4,14 @@
 
 from functools import cache
 
-from .cell import ISO0, CellTable
+from .cell import ISO0, CellTable, STUDY
 
 NAME = "jorel_clamp0_1"
 
+# The class study chose 0.17 um for the output pfet and 0.18 um for the
+# pull-ups. With the longer output pfet, X_PU has two operating points in
+# state !A&!ISO at ff (87.2 fW and 2.05 pW), held by leakage alone, and the
+# characteriser rejects the state, so every class keeps the source's length.
 TABLE = CellTable(
     name      = NAME,
     function  = "A&!ISO",
@@ -17,6 +21,7 @@ TABLE = CellTable(
     kit       = (ISO0,),
     isolation = "ISO",
     clamp     = "0",
+    study     = STUDY,
 )
 
 # X = A & !ISO, as an inverter on A followed by NOR2(A_N, ISO)

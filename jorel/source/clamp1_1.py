@@ -4,7 +4,7 @@
 
 from functools import cache
 
-from .cell import ISO1, CellTable
+from .cell import ISO1, CellTable, STUDY
 
 NAME = "jorel_clamp1_1"
 
@@ -17,6 +17,8 @@ TABLE = CellTable(
     kit       = (ISO1,),
     isolation = "ISO",
     clamp     = "1",
+    glb       = {"pull-up.p": 0.17 / 0.15},
+    study     = STUDY,
 )
 
 # X = A | ISO, as NOR2(A, ISO) followed by an inverter

@@ -6,7 +6,7 @@ import sys
 from functools import cache
 
 from .cell import (CONTENTION, LATCH, LOW_DOMAIN_INPUTS, LOW_DOMAIN_WIDTHS, LSBUF,
-                   SHIFTER_SUPPLIES, CellTable)
+                   SHIFTER_SUPPLIES, CellTable, STUDY)
 
 NAME = "jorel_lsbuf_lh_cmls_1"
 
@@ -22,6 +22,8 @@ TABLE = CellTable(
     widths     = LOW_DOMAIN_WIDTHS,
     overrides  = CONTENTION,
     latch      = LATCH,
+    glb        = {"contention.p": 0.18 / 0.15, "output.p": 0.21 / 0.15},
+    study      = STUDY,
 )
 
 # X = A, with A swinging from vss to vddl

@@ -6,7 +6,7 @@ import sys
 from functools import cache
 
 from .cell import (CONTENTION, ISO0, LATCH, LOW_DOMAIN_INPUTS, LOW_DOMAIN_WIDTHS, LSBUF,
-                   SHIFTER_SUPPLIES, CellTable)
+                   SHIFTER_SUPPLIES, CellTable, STUDY)
 
 NAME = "jorel_lsbuf_lh_en_1"
 
@@ -24,6 +24,9 @@ TABLE = CellTable(
     widths     = LOW_DOMAIN_WIDTHS,
     overrides  = CONTENTION,
     latch      = LATCH,
+    glb        = {"contention.p": 0.25 / 0.15, "output.p": 0.25 / 0.15, "pull-down.n": 0.17 / 0.15,
+                  "pull-up.p": 0.25 / 0.15},
+    study      = STUDY,
 )
 
 # X = A & !ISO, with A swinging from vss to vddl and ISO from vss to vdd. The

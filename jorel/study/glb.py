@@ -5,6 +5,7 @@
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -35,6 +36,11 @@ DELAY_TITLE   = "glb delay"
 
 # a step that runs longer than this has hung
 TIMEOUT_S = 900
+
+# A sleep run of a variant takes 10 to 60 s. A few variants with every device
+# at L 0.18 um crawl at gmin 1e-19 and the sleep tolerances, at a few ms of the
+# 10 s transient in ten minutes; such a variant is listed as not measured.
+SLEEP_TIMEOUT_S = 300
 
 
 class GlbError(Exception):
@@ -216,11 +222,19 @@ def sleep_jobs(cell, cell_path, kit_paths, corner, folder, init):
 
 def leak_figures(cell, ours, chains, values, vdd):
     """(own worst-state W, the kit's W that the ratio is set against)."""
-    found = bench.compute(ours, chains, values, vdd)
+    try:
+        found = bench.compute(ours, chains, values, vdd)
+    except sleep.SleepError as error:
+        raise GlbError(f"{cell}: {error}") from None
     against = f"{cell}_kit_low_pw" if TABLES[cell].has_vddl else f"{cell}_kit_leak_pw"
     for key in (f"{cell}_leak_pw", against):
         if found.values.get(key) is None:
-            reason = next((line for line in found.lines if line.startswith(f"{key} ")), key)
+            # the first figure that failed on its own names the cause
+            causes = [line for line in found.lines if " is not printed because " in line
+                      and " is not printed because " not in line.partition(" is not printed because ")[2]
+                      and not line.partition(" is not printed because ")[2].endswith(" is not printed")]
+            reason = causes[0] if causes else next((line for line in found.lines if line.startswith(f"{key} ")),
+                                                   f"{key} is not printed")
             raise GlbError(f"{cell}: {reason}")
     return found.values[f"{cell}_leak_pw"] * 1e-12, found.values[against] * 1e-12
 
@@ -362,10 +376,10 @@ def measure(variants, work, corners, delay_corners, jobs, source="pdkmaster", si
 
     count = sum(len(own) for own in own_jobs.values()) + len(kit_jobs) + len(delay_jobs)
     log(f"{count} ngspice runs, {jobs} at once")
-    run_sleep, delay = sleep.run, run_delay
-    if reuse:
-        run_sleep = read_sleep
-        delay = lambda cell, corner, paths, folder, init: read_delay(cell, corner, folder)  # noqa: E731
+    def reread_delay(cell, corner, paths, folder, init):
+        return read_delay(cell, corner, folder)
+
+    run_sleep, delay = (read_sleep, reread_delay) if reuse else (sleep.run, run_delay)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         kit_runs = {key: pool.submit(run_sleep, *job) for key, job in kit_jobs.items()}
         own_runs = {key: [pool.submit(run_sleep, *job, timeout=timeout) for job in own]
@@ -382,7 +396,7 @@ def measure(variants, work, corners, delay_corners, jobs, source="pdkmaster", si
             try:
                 own_values[key] = [run.result() for run in runs]
             except sleep.SleepError as error:
-                failed.setdefault(key[0], str(error))
+                failed.setdefault(key[0], f"sleep at {key[1]}: {error}")
         for (variant, corner, _), run in zip(delay_jobs, delay_runs):
             try:
                 delays.setdefault(variant, {})[corner.name] = run.result()
@@ -402,8 +416,11 @@ def measure(variants, work, corners, delay_corners, jobs, source="pdkmaster", si
                           for cases in chains.values() for _, case in cases}
                 for (_, case), found in zip(ours[variant.cell], own_values[(variant, corner.name)]):
                     values[case.name] = found
-                leak[corner.name], kit[corner.name] = leak_figures(variant.cell, ours, chains, values,
-                                                                   corner.vdd)
+                try:
+                    leak[corner.name], kit[corner.name] = leak_figures(variant.cell, ours, chains, values,
+                                                                       corner.vdd)
+                except GlbError as error:
+                    raise GlbError(f"sleep at {corner.name}: {error}") from None
         except GlbError as error:
             if failures is None:
                 raise
@@ -454,16 +471,47 @@ def pending_rows(path=PENDING):
             if line.startswith(MISS_ROW) and len(line.split()) > 1}
 
 
-def check_pending(found, listed, cells=None):
-    """The cells with misses must be exactly those listed. Rows of cells that
-    the study did not run (cells not built yet) are left alone."""
-    missed = {miss.cell for miss in found}
+def unmeasured_reasons(failures, timeout=SLEEP_TIMEOUT_S):
+    """{(cell, setting): reason} of the variants that the study measured but
+    could not give figures: a sleep run past its time limit, no stable sleep
+    state, a state that moves with gmin, or an edge of the delay bench that
+    never crosses. Any other failure stops the study."""
+    found = {}
+    for variant, message in failures.items():
+        key = (variant.cell, variant.name)
+        history = message.partition(" from ")[2].partition(":")[0]
+        delay = re.search(rf"^{re.escape(variant.cell)} delay at (\w+): .*measure\s+(\S+)\s.*out of interval",
+                          message)
+        if message.startswith("sleep at "):
+            corner = message.removeprefix("sleep at ").partition(": ")[0]
+            if "ran past" in message:
+                found[key] = f"its sleep run at {corner} ran past {timeout} s"
+                continue
+            if "no stable state" in message and history:
+                found[key] = f"no stable sleep state at {corner} from {history}"
+                continue
+            if "is unresolved" in message and history:
+                found[key] = f"its sleep state at {corner} from {history} moves with gmin"
+                continue
+        elif delay:
+            found[key] = f"the delay bench's {delay[2]} at {delay[1]} never crosses"
+            continue
+        raise GlbError(f"{variant.cell} {variant.name}: {message}")
+    return found
+
+
+def check_pending(found, listed, cells=None, unmeasured=()):
+    """The cells with misses or unmeasured variants must be exactly those
+    listed. Rows of cells that the study did not run (cells not built yet)
+    are left alone."""
+    missed = {miss.cell for miss in found} | {cell for cell, _ in unmeasured}
     if cells is not None:
         listed = {cell for cell in listed if cell in cells}
     unlisted = sorted(missed - listed)
     stale = sorted(listed - missed)
     if unlisted:
-        raise GlbError(f"{unlisted[0]} misses (see the table) but signoff/pending has no {MISS_ROW}{unlisted[0]}")
+        raise GlbError(f"{unlisted[0]} misses or is not measured (see the table) but signoff/pending has no "
+                       f"{MISS_ROW}{unlisted[0]}")
     if stale:
         raise GlbError(f"signoff/pending lists {MISS_ROW}{stale[0]}, which misses nowhere")
 
@@ -490,20 +538,22 @@ def picoseconds(seconds):
 
 
 def kit_sites(cell, lef=None):
-    """Width of the cell's kit chain in sites of 0.46 um."""
+    """Area of the cell's kit chain in sites of the double-height jorel_dbl site
+    (0.46 by 5.44 um), to the half site, as a single-height cell may be odd."""
     from .comparison import kit_lef
     from ..views.lef import outline
     total = 0.0
     for part in TABLES[cell].kit:
         try:
-            width, _ = outline(lef or kit_lef(), part)
+            width, height = outline(lef or kit_lef(), part)
         except ValueError as error:
             raise GlbError(str(error)) from None
-        total += width
-    return round(total / 0.46)
+        total += width * height
+    return f"{round(2 * total / (0.46 * 5.44)) / 2:g}"
 
 
-def render(rows, corners, delay_corners, found, run_digest, kit_widths, classes_file=None, unbuilt=()):
+def render(rows, corners, delay_corners, found, run_digest, kit_widths, classes_file=None, unbuilt=(),
+           unmeasured=None):
     from .comparison import heading, paragraph, simple_table
 
     signed = [corner.name for corner in delay_corners]
@@ -538,7 +588,9 @@ def render(rows, corners, delay_corners, found, run_digest, kit_widths, classes_
         "delay bench's figure, the worst of rise and fall over every arc and over the gap supplies.")
     out += paragraph(
         f"The columns at {' and '.join(study)} are study columns for the next release's leakage "
-        "corners. They are not signed off and no miss is judged on them.")
+        "corners. They are not signed off and no miss is judged on them. Widths are in sites of the "
+        "double-height jorel_dbl site (0.46 by 5.44 um), and a kit counterpart's is its area over that "
+        "site's.")
     out += paragraph(
         f"The figures come from make glb on the extracted netlists with digest {run_digest} (the "
         "first 12 hexadecimal digits of SHA-256 over every variant's netlist in table order). CI "
@@ -582,6 +634,11 @@ def render(rows, corners, delay_corners, found, run_digest, kit_widths, classes_
         out += simple_table(["setting"], groups, table) + [""]
 
     out += heading("3. Misses", "=")
+    if unmeasured:
+        out += paragraph("The variants below were retargeted, extracted and simulated, but give no figures for "
+                         "the reason stated. Each cell stands in signoff/pending as a row of the study.")
+        table = [[cell, setting, reason] for (cell, setting), reason in sorted(unmeasured.items())]
+        out += simple_table(["cell", "setting", "reason"], [], table) + [""]
     if found:
         out += paragraph(
             "At each corner below, a longer setting does not lower the cell's worst-state sleep "
@@ -616,6 +673,8 @@ def main(argv=None):
     parser.add_argument("--source", default="pdkmaster", choices=("pdkmaster", "fallback"))
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--pending", default=str(PENDING))
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the views and results that an earlier run left in --work")
     args = parser.parse_args(argv)
 
     def log(message):
@@ -629,14 +688,17 @@ def main(argv=None):
         corners = conditions.every()
         signed = conditions.signed()
         variants = setting_variants(cells)
+        failures = {}
         rows = measure(variants, args.work, corners, signed, args.jobs or sleep.cores(), args.source,
-                       args.signoff, log)
+                       args.signoff, log, built=args.reuse, reuse=args.reuse, failures=failures,
+                       timeout=SLEEP_TIMEOUT_S)
+        unmeasured = unmeasured_reasons(failures)
         found = misses(rows, [corner.name for corner in signed])
         listed = pending_rows(args.pending)
         unbuilt = sorted(cell for cell in listed if cell not in TABLES)
         text = render(rows, corners, signed, found, digest(
             [row_netlist(row, args.work) for row in rows]), {cell: kit_sites(cell) for cell in cells},
-            "glb_classes.rst", unbuilt)
+            "glb_classes.rst", unbuilt, unmeasured)
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
@@ -644,7 +706,9 @@ def main(argv=None):
         for miss in found:
             log(f"miss: {miss.cell} at {miss.corner}, {miss.shorter} to {miss.longer}: "
                 f"{picowatts(miss.before)} to {picowatts(miss.after)} pW")
-        check_pending(found, listed, set(cells))
+        for (cell, setting), reason in sorted(unmeasured.items()):
+            log(f"not measured: {cell} {setting}: {reason}")
+        check_pending(found, listed, set(cells), unmeasured)
     except GlbError as error:
         log(error)
         return 1

@@ -43,8 +43,8 @@ site, and the area is that of the cell outline.
 |---|---|---|---|---|
 | jorel_clamp0_1 | X = A & !ISO | 3 | 7.5072 | sky130_fd_sc_hd__lpflow_inputiso0p_1 |
 | jorel_clamp1_1 | X = A \| ISO | 3 | 7.5072 | sky130_fd_sc_hd__lpflow_inputiso1p_1 |
-| jorel_lsbuf_lh_cmls_1 | X = A, A from the VDDL domain | 8 | 20.0192 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 |
-| jorel_lsbuf_lh_en_1 | X = A & !ISO, A from the VDDL domain | 8 | 20.0192 | lsbuf_lh_isowell_tap_1 followed by lpflow_inputiso0p_1 |
+| jorel_lsbuf_lh_cmls_1 | X = A, A from the VDDL domain | 9 | 22.5216 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 |
+| jorel_lsbuf_lh_en_1 | X = A & !ISO, A from the VDDL domain | 9 | 22.5216 | lsbuf_lh_isowell_tap_1 followed by lpflow_inputiso0p_1 |
 
 Both shifters are contention-mitigated: a series pfet on each cross-coupled
 pull-up is gated by the same low-domain signal as the pull-down below it. The
@@ -65,29 +65,32 @@ the path is hard off in sleep. Without it the state from A = 1 drew 367 pW at
 ss. The table below gives the state that each history enters, from the
 characteriser's sleep runs on the extracted cells (`make characterise`), and
 the kit's lowest stable state from the sleep bench of the `signoff run` that
-doc/kit_comparison.rst was written from.
+doc/kit_comparison.rst was written from. Each figure is the worst stable state
+that the history reaches, in pW.
 
-| cell | history | X in sleep | tt (pW) | ss (pW) | ff (pW) |
-|---|---|---|---|---|---|
-| jorel_lsbuf_lh_cmls_1 | A = 0 | 0 | 2.96 | 13.9 | 9.72 |
-| jorel_lsbuf_lh_cmls_1 | A = 1 | VPWR | 0.416 | 18.0 | 0.282 |
-| jorel_lsbuf_lh_en_1 | A = 0 | 0 | 2.95 | 13.7 | 9.72 |
-| jorel_lsbuf_lh_en_1 | A = 1 | 0 | 0.336 | 16.0 | 0.505 |
-| kit lsbuf_lh_isowell_tap_1, lowest stable state | | | 3.79 | 34.6 | 8.44 |
-| kit lsbuf_lh_isowell_tap_1 into lpflow_inputiso0p_1, lowest | | | 10.6 | 42.8 | 27.2 |
+| cell | history | tt (pW) | ss (pW) | ff (pW) |
+|---|---|---|---|---|
+| jorel_lsbuf_lh_cmls_1 | A = 0 | 0.379 | 18.0 | 0.925 |
+| jorel_lsbuf_lh_cmls_1 | A = 1 | 0.379 | 18.0 | 0.925 |
+| jorel_lsbuf_lh_en_1 | A = 0 | 0.112 | 14.1 | 0.161 |
+| jorel_lsbuf_lh_en_1 | A = 1 | 0.112 | 14.1 | 0.0541 |
+| kit lsbuf_lh_isowell_tap_1, lowest stable state | | 3.79 | 34.6 | 8.44 |
+| kit lsbuf_lh_isowell_tap_1 into lpflow_inputiso0p_1, lowest | | 10.6 | 42.8 | 27.2 |
 
 Each history but one finds both states through its seeds, so both report
 the same worst state. The exception is jorel_lsbuf_lh_en_1 from A = 1 at ff,
-whose seeds all settle in the 0.505 pW state, while the history from A = 0
-finds the 9.72 pW state there. Leakage with VDDL on rose by 2% in the states
-with A = 0, from the keeper on X_N, and is unchanged with A = 1.
+whose stable states stay at or below 0.0541 pW, while the history from A = 0
+finds a 0.161 pW state there. Before the gate-length study the worst states
+were 2.96, 18.0 and 9.72 pW (cmls) and 2.95, 16.0 and 9.72 pW (en), nearly all
+of it at ff the GIDL of the 1.0 um output pfet into the n-well, which L 0.21 um
+(cmls) and 0.25 um (en) cut by an order of magnitude.
 
-Both shifters are 8 sites wide (20.02 um2), 0.57 (cmls) and 0.47 (en) of the
-kit counterparts' area. At 9 sites, the width that their tables fixed before
-the full placement search (section 3), the worst delay ratio to the kit was
-1.814 (cmls) and 1.490 (en) at ss. The 8-site cells are slower, with a ratio
-of 1.964 and 1.550 at ss, 1.856 and 1.510 at tt, and 1.767 and 1.469 at ff,
-against a limit of 2, so the width was bought with 8% of the cmls delay.
+Both shifters are 9 sites wide (22.52 um2), 0.64 (cmls) and 0.53 (en) of the
+kit counterparts' area. They were 8 sites wide before the gate-length study,
+whose longer pfets need the ninth site (section 4, Gate-length
+study). In the class study at a2ac15f the worst delay ratio to the kit is
+1.697, 1.837 and 1.574 (cmls) and 1.845, 1.955 and 1.760 (en) at tt, ss and
+ff, against a limit of 2.
 
 The other five cells of the JOREL Architecture (section 2) are listed as
 pending.
@@ -130,6 +133,14 @@ section 4, into mag/, lef/, cdl/, lib/ and verilog/, where they are committed
 and compared by signoff. The folders are named as in the kit's libs.ref. The
 Verilog model is written by the characteriser, because its delays come from
 the Liberty.
+
+`--glb` multiplies the gate length of a device class by a scale of at least
+1.0, and `--widths` sets the width of a class in one band in um. The classes
+are output, pull-up, pull-down, contention, low-domain and stack, and a class
+written as CLASS.BAND (output.p, for example) covers one band only. Both
+options apply on top of the cell table's own settings (section 4, Gate-length
+study), and a class given whole replaces the table's entries for both of its
+bands.
 
 The device table of each cell is read by one of the two paths below. Both give
 byte-equal views, and the report names the path used and the reason for a
@@ -277,9 +288,14 @@ resolved where a hundredfold smaller gmin moves it by less than 5%, from 1e-15
 to 1e-17, else from 1e-16 to 1e-18, and an unresolved figure stops the run.
 The figure written is the one at the smaller gmin of the pair that resolves,
 so a figure at the edge of the 5% band moves by no more than one step of gmin
-when a change of other cells in the session changes the pair. The gmin
-steps and solver options of the session are explained in
-jorel/characterise/deck.py, section "Solver settings".
+when a change of other cells in the session changes the pair. The last
+gmin, 1e-18, is reached by a 10 s transient from the point found at 1e-17, as
+in the sleep runs. An operating point there left a node held by leakage alone
+wherever Newton first converged, and with every cell in one circuit it put
+jorel_clamp1_1 in state !A&ISO at ff at 0.885 pW against 0.167 pW at 1e-17.
+The gmin
+steps and solver options of the session are
+explained in jorel/characterise/deck.py, section "Solver settings".
 
 Sleep is analysed one case at a time, a case being one cell entering sleep
 from one history, each in an ngspice run of its own on one thread. The deck
@@ -335,6 +351,55 @@ doc/kit_comparison.rst from the benches of the last `signoff run`.
 A shifter is set against the kit's lowest state, because the kit shifter
 entering sleep from A = 0 can keep a_620_911 between off devices, and that
 state draws about 2.9 nW at tt, which would flatter any ratio.
+
+### Gate-length study
+
+The lengths of each cell's device classes come from measured sleep leakage.
+`make glb-classes` sweeps single devices across the model bins at tt, ss and
+ff, then retargets, extracts and measures variants of each central cell that
+change one class (a class in one band, such as output.p) at a time. A change
+is taken where it lowers the worst-state sleep leakage at the cell's worst
+corner by more than 0.5%, raises it at no corner by more than 0.5%, and keeps
+the delay row, the area row and every leakage row. The cell tables hold the
+lengths that the run at a2ac15f chose, listed below, and doc/glb_classes.rst
+holds its tables. Every other class keeps the source's 0.15 um.
+
+The run chose L 0.17 um for the output pfet of jorel_clamp0_1 and 0.18 um for
+its pull-ups, which would take its ratios to 0.655, 0.698 and 0.673. With the
+output pfet at 0.17 um, however, the node X_PU between the NOR2's series
+pfets has two operating points in state !A&!ISO at ff, with VDDL on: 87.2 fW
+from a plain operating point of the cell alone, and 2.05 pW where the
+characteriser's session seeds it at 0 V. X_PU drives no gate and is held by
+leakage alone, and the characteriser rejects the state as unresolved. The
+cell therefore keeps its source lengths, and its ratios at tt, ss and ff are
+those of the signoff run in doc/kit_comparison.rst.
+
+| cell | class lengths (um) | sites | sleep leakage over the kit's at tt, ss, ff |
+|---|---|---|---|
+| jorel_clamp0_1 | none (see below) | 3 | 0.9919, 0.7962, 0.9999 |
+| jorel_clamp1_1 | pull-up.p 0.17 | 3 | 0.867, 0.994, 0.889 |
+| jorel_lsbuf_lh_cmls_1 | contention.p 0.18, output.p 0.21 | 9 | 0.100, 0.519, 0.110 |
+| jorel_lsbuf_lh_en_1 | contention.p 0.25, output.p 0.25, pull-down.n 0.17, pull-up.p 0.25 | 9 | 0.011, 0.331, 0.006 |
+
+The clamps must stay 3 sites wide for their area rows, and two gates around a
+shared contact fit 3 sites only up to L1 + L2 = 0.32 um, so most longer
+lengths are out of reach there. The output nfet of jorel_clamp1_1 (0.65 um)
+leaks least at 0.15 um at ss, where it carries most of the cell's leakage, so
+that cell stays close to the kit at ss. The class study runs for about 40
+minutes on 8 cores and is not part of `make check`.
+
+`make glb` is the settings study of the request: every core cell at settings
+1.0, 1.2 and 1.4, each of which multiplies every class length of the cell
+table, so 1.0 is the default build. Each variant is retargeted and extracted
+by `signoff extract` in its own run folder under build/glb and measured by the
+sleep bench's method and the delay bench at the three corners, with the
+leakage also at ss and ff at 125 C as study columns that are not signed off.
+The kit counterparts are measured beside them from their own extracted
+netlists. `make check` runs it, [[rebuilt]] holds doc/glb_study.rst equal to
+the table just made, and `make glb-doc` copies a new one there. Where a longer
+setting does not lower a cell's leakage at a signed-off corner, the table
+lists a miss, and the run fails unless signoff/pending holds a row
+plan:study:glb:CELL for exactly the cells that miss.
 
 ## 5. Block
 
@@ -455,4 +520,4 @@ The repository holds the folders below.
 | reports/ | xdom_timing.md, written by `make block-timing` |
 | signoff/ | jorel.toml, jorel_cells.toml (written by `make benches`), the locked jorel.limits.toml, lowkit.limits.toml and jorel_gap.limits.toml, and pending |
 | tests/ | pytest; tests/cases/ holds inputs the project writes, tests/faults/ the planted faults |
-| doc/ | design_review.rst, kit_comparison.rst |
+| doc/ | design_review.rst, kit_comparison.rst, glb_study.rst (written by `make glb-doc`) and glb_classes.rst (written by `make glb-classes`) |
