@@ -53,6 +53,13 @@ a met2 bar 0.28 um wide at x = 0.69 um, from 0.6 um to 4.84 um. In
 jorel_lsbuf_lh_en_1 a NOR2 of X_N and ISO drives X, so ISO holds X at 0
 whatever A and VDDL do. VDDL must not exceed VPWR by more than 0.2 V.
 
+The cells are specified at the corners tt (25 C), ss (100 C) and ff (-40 C)
+only, at each corner's own supplies and with VDDL at 1.08 V under VPWR at
+1.95 V (JOREL Architecture, section 3). Slow transistors at -40 C are not
+covered. There a falling edge through either shifter is many times slower
+than at ss and 100 C, and the xdom block fails at its 20 ns clock with VDDL at
+1.08 V under VPWR at 1.95 V.
+
 In sleep both pull-downs of the latch are off, so each latch node carries a
 keeper nfet gated by the other (X_N_keep_nmos on A_H, A_H_keep_nmos on X_N).
 The latch then keeps the value that A had before sleep, and every node that
